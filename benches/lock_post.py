@@ -1,0 +1,70 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ronphase import measure  # noqa: E402
+from ronphase.macro import CLOCK_START  # noqa: E402
+from ronphase.measure import LSB, PERIOD  # noqa: E402
+
+VECTORS = ["v(en)", "v(xdut.lf_rst)", "v(xdut.xline.s0p)", "v(xdut.p8)", "v(ready)", "v(s1)", "v(s2)", "v(xdut.vctl)"]
+SETTLED = 4
+
+
+def figures(path, vdd, vddd):
+    data = measure.read_wrdata(path, VECTORS)
+    time = data["time"]
+    enable = measure.edges(time, data["v(en)"], vddd)
+    ready = measure.edges(time, data["v(ready)"], vddd)
+    if enable.size != 1 or ready.size != 1:
+        raise measure.MeasureError(f"{path.name}: {enable.size} EN edges and {ready.size} READY edges, one of each expected")
+    released = measure.edges(time, data["v(xdut.lf_rst)"], vdd, rising=False)
+    released = released[released > enable[0]]
+    if released.size == 0:
+        raise measure.MeasureError(f"{path.name}: lf_rst never falls after EN")
+
+    starts = measure.edges(time, data["v(xdut.xline.s0p)"], vdd)
+    ends = measure.edges(time, data["v(xdut.p8)"], vdd)
+    times, delays = measure.line_delays(starts[starts > enable[0]], ends)
+    early = delays[times < released[0]]
+    if early.size == 0:
+        raise measure.MeasureError(f"{path.name}: no line delay measured while the loop filter is in reset")
+    final = delays[-SETTLED:].mean()
+    if times[-1] < ready[0]:
+        raise measure.MeasureError(f"{path.name}: the run ends before READY")
+
+    phase_error = []
+    for out in ("v(s1)", "v(s2)"):
+        edges = measure.edges(time, data[out], vddd)
+        edges = edges[edges > ready[0]]
+        if edges.size < SETTLED + 1:
+            raise measure.MeasureError(f"{path.name}: {edges.size} edges of {out} after READY")
+        phases = measure.phase_lsb(edges, CLOCK_START)
+        settled = measure.circular_median(phases[-SETTLED:])
+        phase_error.append(np.abs(measure.wrap(phases - settled)).max())
+
+    return {
+        "start_delay_ns": early.max() * 1e9,
+        "ready_ns": (ready[0] - enable[0]) * 1e9,
+        "static_error_ps": abs(final - PERIOD / 2) * 1e12,
+        "overshoot_lsb": measure.overshoot(delays[times > released[0]], final) / LSB,
+        "phase_at_ready_lsb": max(phase_error),
+        "vctl_locked": data["v(xdut.vctl)"][-1],
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    for run in ("early", "late"):
+        for name, value in figures(folder / f"lock_{run}.txt", vdd, vddd).items():
+            print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        sys.exit(f"lock: {error}")

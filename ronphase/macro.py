@@ -1,0 +1,287 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ronphase import measure
+from ronphase.measure import PERIOD, MeasureError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK_START = 1e-9
+CLOCK_EDGE = 50e-12
+CODE_EDGE = 100e-12
+TAPS = [f"p{index}" for index in range(16)]
+LEAF_CELLS = ["ckrx", "dline", "pfd", "cpump", "lockdet", "tapbuf", "tgmux16", "interp", "arm", "outdrv"]
+
+
+class Corner:
+    """The corner and run folder that signoff hands a command bench."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.name = environment["SIGNOFF_CORNER"]
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.vddd = float(environment["SIGNOFF_VDDD"])
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+        except (KeyError, ValueError) as error:
+            raise SystemExit(f"not run by signoff: {error}")
+        self.seed = environment.get("SIGNOFF_SEED", "")
+
+
+def clock_lines(vdd):
+    """CKP and CKN through 50 ohm with 50 ps edges, CKP rising at CLOCK_START + n T."""
+    width = PERIOD / 2 - CLOCK_EDGE
+    return [
+        f"vckp ckp_source 0 pulse(0 {vdd} {CLOCK_START - CLOCK_EDGE / 2:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {width:.4g} {PERIOD:.4g})",
+        f"vckn ckn_source 0 pulse(0 {vdd} {CLOCK_START + PERIOD / 2 - CLOCK_EDGE / 2:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {width:.4g} {PERIOD:.4g})",
+        "rckp ckp_source ckp 50",
+        "rckn ckn_source ckn 50",
+    ]
+
+
+def level_pwl(name, node, times, levels, vdd, edge=CODE_EDGE):
+    """A logic input through 1 kohm: levels[i] (0 or 1) from times[i] on, with linear edges."""
+    points, previous = [(0.0, levels[0] * vdd)], levels[0]
+    for time, level in zip(times[1:], levels[1:]):
+        if level != previous:
+            points += [(time, previous * vdd), (time + edge, level * vdd)]
+            previous = level
+    text = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in points)
+    return [f"v{name} {name}_source 0 pwl({text})", f"r{name} {name}_source {node} 1k"]
+
+
+def code_lines(branch, times, codes, vdd):
+    """The eight bits of branch b's code, each changing at the given times (mid-cycle of CKP)."""
+    lines = []
+    for bit in range(8):
+        levels = [(code >> bit) & 1 for code in codes]
+        lines += level_pwl(f"ph{branch}_{bit}", f"ph{branch}_{bit}", times, levels, vdd)
+    return lines
+
+
+def static_lines(vddd, trims=(0, 0)):
+    """Static trims through 1 kohm, two's complement."""
+    lines = []
+    for branch, trim in zip((1, 2), trims):
+        for bit in range(4):
+            level = (trim & 0xF) >> bit & 1
+            lines += [f"vtrim{branch}_{bit} trim{branch}_{bit}_source 0 {vddd if level else 0}", f"rtrim{branch}_{bit} trim{branch}_{bit}_source trim{branch}_{bit} 1k"]
+    return lines
+
+
+def load_lines():
+    """Each output drives one PA-driver input and 30 fF of wire."""
+    lines = []
+    for out in ("s1", "s2"):
+        lines += [
+            f"xload_{out}p {out}_pa {out} vddd vddd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u",
+            f"xload_{out}n {out}_pa {out} vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u",
+            f"cwire_{out} {out} vss 30f",
+            f"cpa_{out} {out}_pa vss 10f",
+        ]
+    return lines
+
+
+def instance_line():
+    bits = lambda name, count: " ".join(f"{name}_{bit}" for bit in range(count))
+    return (f"xdut vdda vddd vss ckp ckn en {bits('ph1', 8)} {bits('ph2', 8)} {bits('trim1', 4)} {bits('trim2', 4)} "
+            f"s1 s2 ready ronphase")
+
+
+def cosim_text(folder, vvp):
+    """The ctrl_cosim wrapper with its simulation file linked into the run folder (ngspice lowers the case of sim_args)."""
+    text = (ROOT / "rtl" / "ctrl_cosim.sp").read_text()
+    link = Path(folder) / "ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(Path(vvp).resolve())
+    replaced, count = re.subn(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./ctrl.vvp"', text)
+    if count != 1:
+        raise MeasureError("rtl/ctrl_cosim.sp: expected one sim_args")
+    return replaced
+
+
+def run(deck, folder, name, minutes=30):
+    """Run ngspice on a deck in the folder; any error or a missing end of run raises."""
+    folder = Path(folder)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(deck)
+    try:
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice ran past {minutes} minutes")
+    text = log.read_text()
+    bad = [line for line in text.splitlines() if re.search(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise MeasureError(f"{name}: ngspice failed ({bad[:2] or done.returncode}); see {log}")
+    return text
+
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def deck(corner, body, title):
+    """The blocks come from signoff's netlist; the kit cells that they use come from the kit."""
+    if not KIT_CELLS.is_file():
+        raise MeasureError(f"{KIT_CELLS}: no such file")
+    return "\n".join([title, f".include {corner.header}", f".include {corner.netlist}", f".include {KIT_CELLS}", *body, ".end", ""])
+
+
+def include_lines(folder, vvp):
+    cosim = Path(folder) / "ctrl_cosim.sp"
+    cosim.write_text(cosim_text(folder, vvp))
+    return [f".include {ROOT / 'cells' / 'branch.sp'}", f".include {ROOT / 'cells' / 'ronphase.sp'}", f".include {cosim}"]
+
+
+def record(name, vectors, tstop, step="20p", start_from_ic=False):
+    """Control lines that run the transient (KLU, and with uic when the start is set by .ic) and write NAME.txt."""
+    return [
+        ".options klu",
+        f".tran {step} {tstop:.6g}" + (" uic" if start_from_ic else ""),
+        ".control",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        "run",
+        f"wrdata {name}.txt {' '.join(vectors)}",
+        "rusage totiter traniter trantime",
+        "quit",
+        ".endc",
+    ]
+
+
+def read(folder, name, vectors):
+    return read_wrdata(Path(folder) / f"{name}.txt", vectors)
+
+
+def average_power(time, current, start, stop, volts):
+    """Average power drawn by a supply source (ngspice's branch current is negative when it delivers)."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise MeasureError("average_power: window holds fewer than two samples")
+    return -volts * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def prelock(corner, tstop=150e-9, acquire_until=60e-9):
+    """Lock the line alone, with its real tap loads, and return vctl at the end: the start point of a macro run."""
+    taps = " ".join(TAPS)
+    body = [
+        "vdda vdda 0 {vdd}".replace("{vdd}", str(corner.vdd)),
+        f"vddd vddd 0 {corner.vddd}",
+        "vgnd vss 0 0",
+        *clock_lines(corner.vdd),
+        "vpd pd 0 0",
+        f"vrst lf_rst 0 pwl(0 {corner.vdd} {CLOCK_START + 2 * PERIOD:.4g} {corner.vdd} {CLOCK_START + 2 * PERIOD + 1e-10:.4g} 0)",
+        f"vacq acq 0 pwl(0 {corner.vdd} {acquire_until:.4g} {corner.vdd} {acquire_until + 1e-10:.4g} 0)",
+        "xrx ckp ckn pd ck ckb vdda vss ckrx",
+        f"xline ck ckb vctl pd ref {taps} vdda vss dline",
+        "xpfd ref p8 lf_rst up upb dn dnb vdda vss pfd",
+        "xpump up upb dn dnb acq lf_rst pd vctl vdda vss cpump",
+        "xlock ref p8 lf_rst lock vdda vss lockdet",
+    ]
+    # each tap sees the gates of two tapbuf inputs (Wn/Wp = 0.5/1.0 um) and its wire
+    for tap in TAPS:
+        body += [
+            f"xgn_{tap} vss {tap} vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u",
+            f"xgp_{tap} vddd {tap} vddd vddd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+            f"cgw_{tap} {tap} vss 6f",
+        ]
+    body += record("prelock", ["v(vctl)"], tstop, step="50p", start_from_ic=True)
+    run(deck(corner, body, "line alone, locking"), corner.folder, "prelock")
+    data = read(corner.folder, "prelock", ["v(vctl)"])
+    tail = data["time"] > tstop - 4 * PERIOD
+    return float(np.mean(data["v(vctl)"][tail]))
+
+
+def register_vectors(branch):
+    return [f"v(xdut.sel{branch}_{bit})" for bit in range(4)] + [f"v(xdut.th{branch}_{bit})" for bit in range(15)]
+
+
+def register_code(data, branch, vddd, times):
+    """The code in branch b's register at each time, decoded from ctrl's sel and therm outputs."""
+    index = np.searchsorted(data["time"], times)
+    index = np.clip(index, 0, len(data["time"]) - 1)
+    coarse = sum((data[f"v(xdut.sel{branch}_{bit})"][index] > vddd / 2).astype(int) << bit for bit in range(4))
+    fine = sum((data[f"v(xdut.th{branch}_{bit})"][index] > vddd / 2).astype(int) for bit in range(15))
+    return coarse * 16 + fine
+
+
+def held_phases(edges, codes, clock_start):
+    """Mean phase (LSB) of the edges that carry each code, as {code: phase}."""
+    phases = measure.phase_lsb(edges, clock_start)
+    found = {}
+    for code in np.unique(codes):
+        chosen = phases[codes == code]
+        centre = measure.circular_median(chosen)
+        found[int(code)] = (centre + measure.wrap(chosen - centre).mean()) % measure.CODES
+    return found
+
+
+def run_macro(corner, name, codes, extra_vectors=(), title="ronphase from near lock"):
+    """Run the macro from near lock with codes[b][n] sampled on the n-th CKP edge; return (data, sample times, stop)."""
+    vctl = prelock(corner)
+    samples = CLOCK_START + PERIOD * np.arange(len(codes[0]))
+    changes = samples - PERIOD / 2
+    changes[0] = 0.0
+    stop = samples[-1] + PERIOD
+    body = [
+        *include_lines(corner.folder, ROOT / "build" / "ctrl" / "ctrl_ready.vvp"),
+        f"vdda vdda 0 {corner.vdd}", f"vddd vddd 0 {corner.vddd}", "vgnd vss 0 0",
+        *clock_lines(corner.vdd),
+        f"ven en_source 0 {corner.vddd}", "ren en_source en 1k",
+        *code_lines(1, changes, codes[0], corner.vddd),
+        *code_lines(2, changes, codes[1], corner.vddd),
+        *static_lines(corner.vddd),
+        *load_lines(),
+        instance_line(),
+        f".ic v(xdut.vctl)={vctl:.5f} v(xdut.xpfd.en)={corner.vdd} v(xdut.xpfd.enb)=0",
+    ]
+    vectors = ["v(s1)", "v(s2)", *extra_vectors]
+    body += record(name, vectors, stop, start_from_ic=True)
+    run(deck(corner, body, title), corner.folder, name)
+    return read(corner.folder, name, vectors), samples, stop
+
+
+def ctrl_record_vectors():
+    """ctrl's inputs in the macro run, in the order that scripts/ctrl_power.py reads."""
+    return (["v(ckp)", "v(ckn)", "v(en)", "v(xdut.lock)", "v(xdut.bclk1)", "v(xdut.bclk2)"]
+            + [f"v(ph1_{bit})" for bit in range(8)] + [f"v(ph2_{bit})" for bit in range(8)])
+
+
+def ctrl_power(corner, data, start, stop, wake_period=2e-9, wake_cycles=16):
+    """ctrl's supply power (W) from its synthesised netlist on kit-cell transistors, replaying the macro's inputs.
+
+    The netlist has no forced start, so the replay opens with a wake-up at a faster clock (EN and lock high)
+    that brings it to READY, and then plays the macro's inputs from one cycle before the window."""
+    names = ctrl_record_vectors()
+    prefix_time = np.arange(0, wake_cycles * wake_period, wake_period / 20)
+    phase = (prefix_time % wake_period) / wake_period
+    prefix = {name: np.zeros_like(prefix_time) for name in names}
+    prefix["v(ckp)"] = np.where((phase > 0.25) & (phase < 0.75), corner.vddd, 0.0)
+    prefix["v(ckn)"] = np.where((phase < 0.25) | (phase > 0.75), corner.vddd, 0.0)
+    prefix["v(en)"][:] = corner.vddd
+    prefix["v(xdut.lock)"][:] = corner.vddd
+    begin = start - PERIOD / 4
+    window = (data["time"] >= begin) & (data["time"] <= stop)
+    shift = prefix_time[-1] + wake_period / 20 - begin
+    time = np.concatenate([prefix_time, data["time"][window] + shift])
+    if np.any(data["v(ckp)"][window][:1] > corner.vddd / 2) or np.any(data["v(ckn)"][window][:1] < corner.vddd / 2):
+        raise MeasureError("ctrl_power: the window must open with CKP low and CKN high, as the wake-up ends")
+    columns = []
+    for name in names:
+        columns += [time, np.clip(np.concatenate([prefix[name], data[name][window]]), 0, corner.vddd)]
+    record = corner.folder / "ctrl_inputs.txt"
+    np.savetxt(record, np.column_stack(columns), fmt="%.9e")
+    cells = KIT_CELLS
+    done = subprocess.run(
+        [sys.executable, str(ROOT / "scripts" / "ctrl_power.py"), str(record), str(ROOT / "build" / "ctrl" / "ronphase_ctrl.sp"),
+         str(corner.folder / "ctrl_power.sp"), "--vddd", str(corner.vddd), "--header", str(corner.header),
+         "--cells", str(cells), "--start", f"{(start + shift) * 1e9:.4f}"],
+        capture_output=True, text=True)
+    match = re.search(r"^ctrl_power_mw = (\S+)$", done.stdout, re.M)
+    if done.returncode != 0 or not match:
+        raise MeasureError(f"ctrl power run failed: {(done.stderr or done.stdout).strip()[-300:]}")
+    return float(match[1]) * 1e-3
