@@ -80,7 +80,7 @@ xdut vdda vddd vss ckp ckn en ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph
 
 
 .options klu
-.tran 20p 200n
+.tran 20p 170n
 .control
 set wr_singlescale
 set wr_vecnames

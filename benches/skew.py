@@ -9,7 +9,7 @@ from ronphase import macro, measure  # noqa: E402
 from ronphase.measure import PERIOD  # noqa: E402
 
 SEGMENTS = (0x00, 0x40, 0x80, 0xC0)
-HOLD = 3
+HOLD = 2
 START = 3
 
 

@@ -16,21 +16,21 @@ xen en enb ysb vddd enok vddd vss sg13g2_dfrbp_1
 * update seen since the last passed pulse
 xcap updq updqb pass upd enok vddd vss sg13g2_dfrbp_1
 xchg chg upd updq vddd vss sg13g2_xor2_1
-* re-arm waits about 2 ns after upd, because a new code can take 1.5 ns to reach y
+* re-arm waits about 1.6 ns after upd, because a new code can take 1.5 ns to reach y
 * through the mux buffer and the slow shared node. chgd must still fall before pass does,
 * so only the rising edge is delayed.
 xdn0 dn0 chg vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ min size
-xdln0 dl0 vddd dn0 vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long l delays the rise of chg only
+xdln0 dl0 vddd dn0 vss sg13_lv_nmos w=0.15u l=1.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long l delays the rise of chg only
 xdp0 dl0 chg vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
 xdn1 dl1 dl0 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ fast reset
 xdp1 dp1 dl0 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min size, 2x n
-xdlp1 dl1 vss dp1 vddd sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long l delays the rise of chg only
+xdlp1 dl1 vss dp1 vddd sg13_lv_pmos w=0.3u l=1.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long l delays the rise of chg only
 xdn2 dn2 dl1 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ min size
-xdln2 dl2 vddd dn2 vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long l delays the rise of chg only
+xdln2 dl2 vddd dn2 vss sg13_lv_nmos w=0.15u l=1.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long l delays the rise of chg only
 xdp2 dl2 dl1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
 xdn3 dl3 dl2 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ fast reset
 xdp3 dp3 dl2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min size, 2x n
-xdlp3 dl3 vss dp3 vddd sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long l delays the rise of chg only
+xdlp3 dl3 vss dp3 vddd sg13_lv_pmos w=0.3u l=1.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long l delays the rise of chg only
 xdn4 dl4 dl3 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ restores the slow edge
 xdp4 dl4 dl3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
 xdn5 chgd dl4 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the re-arm gate

@@ -85,22 +85,25 @@ in ``signoff/pending``.
        had switched sel and therm, see the old y still low, re-arm, and then pass the new tap's
        pulse that was already high, about 20 LSB early.
      - high
-     - arm re-arms only after the branch's ``upd`` output toggles, which ctrl switches with sel and
-       therm, then the settling delay, then y low. The SDC path from the branch clock to sel, therm
-       and upd is not written yet.
+     - arm re-arms only after the branch's ``upd`` output toggles, then waits about 1.6 ns (the time
+       a new code takes through the multiplexer and the interpolator), then for y low. On the
+       synthesised netlist upd switches up to 360 ps before the last therm bit, which the 1.6 ns
+       covers at typical. The SDC path from the branch clock to sel, therm and upd is not written.
      - ``top`` bench at typical. The corners, the routed delays and the SDC are pending
    * - C2
      - Choosing R0 or R1 from the code's nominal quadrant keeps a quarter period of margin only if
        the load delay is a multiple of T/4. At 1.4 ns, 0x3F loads from R0 while R0 changes.
      - high
-     - The choice is made from the code plus the measured CKP-to-load delay (``LOAD_OFFSET`` in
-       the RTL), so each copy is read at the middle of its stable half period.
+     - The choice is made from the code plus the measured CKP-to-load delay (``LOAD_OFFSET`` = 105
+       LSB in the RTL, read from the bclk edges of the ``top`` run at typical), so each copy is read
+       near the middle of its stable half period.
      - ``top`` bench at typical counts any mixed or wrong code as a fault. The margin at each
        corner and the SDC are pending
    * - C3
      - One trim per branch removes skew at one code only. Tap-buffer and mux-leg mismatch moves the
        skew by about 6.7 ps rms between segments, 20 ps at three sigma.
      - medium
-     - ``skew`` measures equal codes in four segments on each die and reports the worst. Its own
-       mismatch budget and the trim bench over all sixteen segments are pending.
+     - ``skew`` measures equal codes in four segments (0x00, 0x40, 0x80, 0xC0) on each die and
+       reports the worst. A mismatch budget of its own and the trim bench over all sixteen
+       segments are pending.
      - ``skew`` bench (four segments). ``trim`` is not built yet (pending)

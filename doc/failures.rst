@@ -1,14 +1,142 @@
 Design failures
 ===============
 
-Each entry is a failure met during design, with its cause and the fix.
+Each entry is a failure met during design, with its cause and the fix. All were seen at the typical
+corner unless the entry says otherwise.
+
+Delay line and loop
+-------------------
+
+Line too slow
+   Eight stages took about 3.4 ns even at the maximum current, because each tap carries about
+   20 fF and the switches were of minimum size. The switches were widened to 0.6/1.2 um with heads
+   and tails six times the replica, and the line now reaches 1.07 ns with the heads fully on.
+
+Replica bias without degeneration
+   The loop locked near threshold with a gain of about 20 ns/V and the bias drew about 100 uA. A
+   6 kohm rhigh resistor in the source of the vctl device linearised it.
+
+Source-switched charge pump
+   Charge on the gate-source capacitance of the long sources leaked into vctl after each pulse and
+   gave a static error of -400 ps. The switches were moved to the drain side.
+
+Acquisition sources on the main switch node
+   Their junction capacitance added to the charge dumped at turn-on. They now have their own
+   switches.
+
+Loop ringing
+   The loop rang with a period of about 20 cycles and 1 ns of overshoot, from bias lag (96 fF
+   decoupling on vbp and vbn, large head and tail gates fed by a replica at 1/16 of the current).
+   The decoupling was removed, the replica ratio set to 6 with twice the current in the vbn branch,
+   heads and tails set to L = 0.2 um, and the loop filter set to 2 pF.
+
+PFD reset pulse and pump switches
+   The first reset pulse was 270 ps, from a slow series PMOS reset gate. Cut to 77 ps, it left the
+   pump switches no time to settle, so the pump only shared charge and the static error was -29 ps.
+   The reset is now about 145 ps with 1 um and 0.5 um switches, which is over the 80 ps of the
+   plan and is listed.
+
+Net up charge at zero phase error
+   With equal pulse widths the pump delivered net up charge, a static error of -8 ps. The up source
+   was set to 3.3 times the reference against 3 times for the sink. This matches charge per cycle
+   at the typical lock point only.
+
+Lock window off centre
+   lockdet asserted from -210 to +170 ps because its delay inverters (L = 0.3 um) were slow. With
+   L = 0.13 um and no delay on the data, it asserts from -75 to +75 ps.
+
+Slow bias wake-up
+   vbn rose slowly from a small mirror current after pd fell, taking 8 to 10 ns. Start-up devices
+   were added in rbias, and the start delay is quoted on the last clock edge in reset.
+
+Start delay measured on a power-up edge
+   The first start-delay figure (0.48 ns) came from the line settling after power-up. The measure
+   now takes the line delays while the loop filter is in reset, after EN.
+
+Branches
+--------
+
+Spurious edge on 0x05 to 0x8C
+   arm re-armed about 0.35 ns after upd, shorter than the time a new code takes to reach y (mux RC
+   and the slow shared node, about 1.2 ns), so a pulse made by the switch itself passed. The re-arm
+   delay was lengthened.
+
+0x7F to 0x80 edge 3.7 LSB early
+   Switching all four selects left old charge on the newly selected nodes of the multiplexer tree,
+   so the mux output sat at 0.2 V for 400 ps before the P8 edge. A buffer inside tgmux16 now gives
+   the tree one small inverter to drive (-1.4 LSB), and the tap buffer's output wire was lightened
+   (-0.3 LSB).
+
+Interpolator gain error with fast edges
+   With 60 ps input edges the step across a segment boundary was +1.3 to +2.3 LSB. The mux output
+   stage is deliberately weak (L = 0.4 um), so the edges that reach the interpolator are slow.
+
+Kit delay cells too costly
+   Four sg13g2_dlygate4sd3_1 cells in arm drew 34 uW. A starved inverter chain replaced them.
+
+Symmetric delay re-armed at once
+   The delayed copy of the disarm signal was still high when pass fell, so arm re-armed at once and
+   passed a switch pulse (0x6D to 0x13, +53 LSB). Only the rising edge is delayed now.
+
+Re-arm too early, then too late
+   At 1.27 ns the hysteresis stage's 170 ps lag let arm see y low after y had risen (0x6D to 0x13,
+   +60 LSB). At about 2.1 ns a cycle at a constant code was skipped (a 10 ns period) and 0x7F to
+   0x80 was 7.5 LSB off. The delay sits at about 1.6 ns, which works at typical only with a narrow
+   window. This is listed.
+
+Tap buffer crowbar limiters
+   Series limiters in tapbuf saved no power, because the load on its output dominates. They were
+   removed.
+
+Trim step of 12 to 13 ps
+   The first trim units were too large for the driver. Smaller units and a stronger driver give
+   about 5 ps a step.
+
+Logic
+-----
+
+Outputs without a driver after mapping
+   Yosys did not know the kit cells' pin directions, so every output had no driver after
+   dfflibmap and abc. The Liberty is now read with ``read_liberty -lib`` first.
+
+Latch clock gate raced EN
+   A latch gate written with EN as its reset came out of Yosys as a plain latch with D = EN. EN
+   rising while CKP was high cut a clock edge, and lf_rst released a cycle early in the gate-level
+   simulation. A flop on the falling edge of CKP now gates the clocks.
+
+Gate flop clocked in power-down
+   The gate flop was clocked by CKP in power-down, a few uW. Its clock is now held by EN low and by
+   its own output.
+
+No reset in Icarus from an initialiser
+   An initialiser (``logic en = 0``) makes no falling edge, so the asynchronous reset never fired
+   and the registers stayed unknown. Benches drive EN from unknown to 0 with an event.
+
+Double transient in batch mode
+   In ``ngspice -b`` a ``.control`` block that holds ``run`` ran the ``.tran`` a second time, and
+   with d_cosim the second pass failed ("This VVP simulation has already run"). Every control block
+   ends with ``quit``.
+
+Benches
+-------
 
 Macro run time
---------------
+   The first ``top`` run (the whole macro with about 1,700 PSP devices, 166 ns) was still running
+   after 30 minutes. Each Newton iteration cost about 14 ms, and the transient needed about 500
+   iterations a nanosecond at ``reltol=1e-4``. The benches now use KLU and ``reltol=1e-3`` with Gear
+   integration, which cut the iterations a nanosecond by about two thirds.
 
-The first run of the ``top`` bench (the whole macro with about 1,500 PSP devices, 166 ns) was
-still running after 30 minutes. Each Newton iteration cost about 14 ms, the operating point took
-2,200 iterations, and the transient needed about 500 iterations a nanosecond at ``reltol=1e-4``.
-The benches that start near lock now skip the operating point (``uic`` with the loop filter set by
-``.ic``), use KLU and ``reltol=1e-3`` with Gear integration, which together cut the iterations a
-nanosecond by about half, and the block device counts were reduced.
+Loop filter not set under uic
+   With ``uic`` the ``.ic`` on vctl did not reach the capacitor inside cap_cmim, whose inner plate
+   sits behind a 55 mohm resistor, so the line started at zero current. Both nodes are set now.
+
+Line disturbed at the start of a near-lock run
+   From a settled operating point with CKP low, the line's first rising edge reached P8 in 1.25 ns
+   instead of 2.5 ns, and the PFD answered with a 1.5 ns down pulse that moved vctl by 40 mV. The
+   runs from near lock now start with CKP high, so the first edge through the line is a falling
+   one, and the PFD waits for its first P8 edge as it does after a reset.
+
+Start point from a lighter line
+   The start value of vctl came from the line alone with static gate loads on the taps, which
+   miss the Miller charge of the switching tap buffers, and it was 20 to 30 mV low. The line alone
+   now drives real tap buffers.

@@ -11,6 +11,9 @@ from ronphase.measure import PERIOD, MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_START = 1e-9
+# runs from near lock start with CKP high, so that the line's first edge is a falling one and the first
+# rising edge at P8 comes through stages that have already switched once
+NEAR_LOCK_CLOCK_START = 3e-9
 CLOCK_EDGE = 50e-12
 CODE_EDGE = 100e-12
 TAPS = [f"p{index}" for index in range(16)]
@@ -33,12 +36,18 @@ class Corner:
         self.seed = environment.get("SIGNOFF_SEED", "")
 
 
-def clock_lines(vdd):
-    """CKP and CKN through 50 ohm with 50 ps edges, CKP rising at CLOCK_START + n T."""
+def clock_lines(vdd, start=CLOCK_START):
+    """CKP and CKN through 50 ohm with 50 ps edges, CKP rising at start + n T; CKP starts high when start > T/2."""
     width = PERIOD / 2 - CLOCK_EDGE
+    if start > PERIOD / 2:
+        delay = start - PERIOD / 2 - CLOCK_EDGE / 2
+        ckp, ckn = f"pulse({vdd} 0 {delay:.4g}", f"pulse(0 {vdd} {delay:.4g}"
+    else:
+        ckp = f"pulse(0 {vdd} {start - CLOCK_EDGE / 2:.4g}"
+        ckn = f"pulse(0 {vdd} {start + PERIOD / 2 - CLOCK_EDGE / 2:.4g}"
     return [
-        f"vckp ckp_source 0 pulse(0 {vdd} {CLOCK_START - CLOCK_EDGE / 2:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {width:.4g} {PERIOD:.4g})",
-        f"vckn ckn_source 0 pulse(0 {vdd} {CLOCK_START + PERIOD / 2 - CLOCK_EDGE / 2:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {width:.4g} {PERIOD:.4g})",
+        f"vckp ckp_source 0 {ckp} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {width:.4g} {PERIOD:.4g})",
+        f"vckn ckn_source 0 {ckn} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {width:.4g} {PERIOD:.4g})",
         "rckp ckp_source ckp 50",
         "rckn ckn_source ckn 50",
     ]
@@ -182,13 +191,11 @@ def prelock(corner, tstop=150e-9, acquire_until=60e-9):
         "xpump up upb dn dnb acq lf_rst pd vctl vdda vss cpump",
         "xlock ref p8 lf_rst lock vdda vss lockdet",
     ]
-    # each tap sees the gates of two tapbuf inputs (Wn/Wp = 0.5/1.0 um) and its wire
+    # each tap drives one tapbuf of each branch and its wire; the buffers switch, so their Miller charge counts
     for tap in TAPS:
-        body += [
-            f"xgn_{tap} vss {tap} vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u",
-            f"xgp_{tap} vddd {tap} vddd vddd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
-            f"cgw_{tap} {tap} vss 6f",
-        ]
+        body.append(f"cgw_{tap} {tap} vss 6f")
+        for branch in (1, 2):
+            body += [f"xtb{branch}_{tap} {tap} q{branch}_{tap} vddd vss tapbuf", f"cq{branch}_{tap} q{branch}_{tap} vss 10f"]
     body += record("prelock", ["v(vctl)"], tstop, step="50p", start_from_ic=True)
     run(deck(corner, body, "line alone, locking"), corner.folder, "prelock")
     data = read(corner.folder, "prelock", ["v(vctl)"])
@@ -223,24 +230,26 @@ def held_phases(edges, codes, clock_start):
 def run_macro(corner, name, codes, extra_vectors=(), title="ronphase from near lock"):
     """Run the macro from near lock with codes[b][n] sampled on the n-th CKP edge; return (data, sample times, stop)."""
     vctl = prelock(corner)
-    samples = CLOCK_START + PERIOD * np.arange(len(codes[0]))
+    samples = NEAR_LOCK_CLOCK_START + PERIOD * np.arange(len(codes[0]))
     changes = samples - PERIOD / 2
     changes[0] = 0.0
     stop = samples[-1] + PERIOD
     body = [
         *include_lines(corner.folder, ROOT / "build" / "ctrl" / "ctrl_ready.vvp"),
         f"vdda vdda 0 {corner.vdd}", f"vddd vddd 0 {corner.vddd}", "vgnd vss 0 0",
-        *clock_lines(corner.vdd),
+        *clock_lines(corner.vdd, NEAR_LOCK_CLOCK_START),
         f"ven en_source 0 {corner.vddd}", "ren en_source en 1k",
         *code_lines(1, changes, codes[0], corner.vddd),
         *code_lines(2, changes, codes[1], corner.vddd),
         *static_lines(corner.vddd),
         *load_lines(),
         instance_line(),
-        f".ic v(xdut.vctl)={vctl:.5f} v(xdut.xpfd.en)={corner.vdd} v(xdut.xpfd.enb)=0",
+        # The filter's inner plate (node 1 of cap_cmim) is set too. The pfd waits for its first fb edge, as
+        # after a reset, because the line's first edge from a settled operating point comes early.
+        f".ic v(xdut.vctl)={vctl:.5f} v(xdut.xpump.xcf.1)={vctl:.5f} v(xdut.xpfd.en)=0 v(xdut.xpfd.enb)={corner.vdd}",
     ]
     vectors = ["v(s1)", "v(s2)", *extra_vectors]
-    body += record(name, vectors, stop, start_from_ic=True)
+    body += record(name, vectors, stop)
     run(deck(corner, body, title), corner.folder, name)
     return read(corner.folder, name, vectors), samples, stop
 

@@ -2,7 +2,8 @@
 
 module ronphase_ctrl #(
   parameter int SETTLE_CYCLES = 10,
-  parameter int LOAD_OFFSET = 51
+  // CKP to branch-load delay less half a period, in LSB, from the top bench at typical (2.05 ns)
+  parameter int LOAD_OFFSET = 105
 ) (
   input  logic        ckp,
   input  logic        ckn,
@@ -97,7 +98,7 @@ module ronphase_ctrl #(
 endmodule
 
 module ronphase_branch #(
-  parameter int LOAD_OFFSET = 51
+  parameter int LOAD_OFFSET = 105
 ) (
   input  logic        bclk,
   input  logic        en,
