@@ -14,7 +14,7 @@ test: unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-unit:
+unit: ctrl
 	$(PYTHON) -m pytest -q tests
 
 signoff: ctrl
