@@ -1,4 +1,4 @@
-ronphase wake-up and lock, two EN phases half a period apart
+ronphase wake-up and lock
 .include $ROOT/cells/branch.sp
 .include $ROOT/cells/ronphase.sp
 .include $ROOT/rtl/ctrl_cosim.sp
@@ -87,10 +87,6 @@ set wr_vecnames
 option numdgt=9
 run
 wrdata lock_early.txt v(en) v(xdut.lf_rst) v(xdut.xline.s0p) v(xdut.p8) v(ready) v(s1) v(s2) v(xdut.vctl)
-alterparam en_at=8.6n
-reset
-run
-wrdata lock_late.txt v(en) v(xdut.lf_rst) v(xdut.xline.s0p) v(xdut.p8) v(ready) v(s1) v(s2) v(xdut.vctl)
 quit
 .endc
 .end

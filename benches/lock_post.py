@@ -55,9 +55,8 @@ def figures(path, vdd, vddd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-    for run in ("early", "late"):
-        for name, value in figures(folder / f"lock_{run}.txt", vdd, vddd).items():
-            print(f"{name} = {value:.4f}")
+    for name, value in figures(folder / "lock_early.txt", vdd, vddd).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

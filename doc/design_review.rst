@@ -35,7 +35,8 @@ in ``signoff/pending``.
        a 0.3 ns pulse.
      - high
      - arm enables the output on the branch's own falling edge after READY.
-     - ``lock`` bench, branch 1 at 0x80, ``phase_at_ready_lsb``
+     - ``lock`` bench, branch 1 at 0x80, ``phase_at_ready_lsb``. It fails (128 LSB) for another
+       cause, the reset code in the branch register, which is pending
    * - R4
      - With a slow shared node, 0x08 to 0x50 put y at 0.48 of the swing when P5 rose 206 ps after
        the switch, so a partial clock could split sel from therm.
@@ -54,7 +55,8 @@ in ``signoff/pending``.
        its shortest delay.
      - high
      - lf_rst resets the PFD, and its ref input is enabled only after the first P8 edge.
-     - ``lock`` bench, two EN phases T/2 apart
+     - ``lock`` bench at one EN phase (0.1 ns after CKP rises). The second phase, T/2 later, is
+       pending
    * - R7
      - The wake-up slew used the loop gain at lock, which is 4 to 10 times the gain at the start
        delay, so the slew took 24 to 36 cycles at the slow corner.

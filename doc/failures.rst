@@ -140,3 +140,32 @@ Start point from a lighter line
    The start value of vctl came from the line alone with static gate loads on the taps, which
    miss the Miller charge of the switching tap buffers, and it was 20 to 30 mV low. The line alone
    now drives real tap buffers.
+
+Open failures
+-------------
+
+These were found by the benches and are not mended yet. Each stands in ``signoff/pending``.
+
+First pulse after READY at the reset code
+   In the ``lock`` bench at typical, the first S1 pulse after READY came at code 0x00's phase, 128
+   LSB from the 0x80 presented. The branch register loads only on the falling edge of a passed
+   pulse, so the first pulse that arm passes after READY carries the register's reset value. The
+   register must load once before arm enables the output, for example on the enable edge itself.
+
+Loop too slow at the slow corner
+   At slow_1p08V_85C the line locks at about 84 % of its fastest speed, where the delay hardly moves
+   with vctl, so the loop gain is about 0.04 and the pump's up current falls 8 to 20 % below the
+   down current. The loop had not locked after 170 ns (static error 560 ps). Halving the rbias
+   degeneration raised the gain to 0.075 only and broke the overshoot row at typical. The stage
+   needs more speed range at the slow corner.
+
+Branch skew at equal codes
+   With mismatch at typical, single samples reached 70 to 74 ps of skew between the branches at
+   equal codes. Each branch's path has small devices in its multiplexer output stage (0.3/0.4 um),
+   its slow interpolator node and its arm, and these have no mismatch budget of their own yet.
+
+Output periods longer than the minimal rotation
+   arm re-arms about 1.6 ns after upd, the time a new code takes through the multiplexer, the
+   interpolator and the hysteresis stage. A new code whose rising edge falls inside that window
+   waits a full period, so output periods reach 3T/2 plus about 1 ns, and at random codes an edge
+   can carry a code sampled more than two periods earlier.

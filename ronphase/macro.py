@@ -17,7 +17,6 @@ NEAR_LOCK_CLOCK_START = 3e-9
 CLOCK_EDGE = 50e-12
 CODE_EDGE = 100e-12
 TAPS = [f"p{index}" for index in range(16)]
-LEAF_CELLS = ["ckrx", "dline", "pfd", "cpump", "lockdet", "tapbuf", "tgmux16", "interp", "arm", "outdrv"]
 
 
 class Corner:

@@ -20,7 +20,48 @@ sequences wake-up and loads each branch's code once per output cycle.
             falling edge of the passed pulse ─► ctrl branch register ─► sel[3:0], therm[15:0]
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (transistor-level SPICE of every analog block, with
+estimated wire loads, ctrl through d_cosim) in one `signoff run signoff/ronphase.toml` of
+`make test` on a clean clone. No block is drawn yet, so nothing here is from an extracted layout,
+and no model exists yet. Rows that are not met stand in `signoff/pending` with their reasons. The
+wake-up figures were taken by `benches/lock_post.py` from the waveforms of the first EN phase in that
+run, because signoff voided the run when its second phase failed (d_cosim can't run twice in one
+ngspice session); the bench now runs one phase.
+
+| row | limit | typical | slow 85 C | slow -40 C | fast -40 C | met |
+|---|---|---|---|---|---|---|
+| function_typical, code faults | 0 | 2 | | | | no |
+| function_corners, code faults | 0 | 2 | not locked | not locked | 20 | no |
+| power (mW) | 1.2 | 1.209 (analog 0.773, ctrl 0.436) | | | | no |
+| dnl_max (LSB) | 0.8 | 0.87 | no edge at code 144 | 28.5 | 2.18 | no |
+| dnl_min (LSB) | -0.8 | -0.97 | no edge at code 144 | -2.6 | -3.63 | no |
+| static_phase_error (ps) | 10 | 9.3 | 560 | operating point fails | 3.2 | no |
+| wakeup_time (ns) | 200 | 140 | no READY in 170 ns | operating point fails | 105 | no |
+| wakeup_phase (LSB) | 1 | 128 | no READY | operating point fails | 128 | no |
+| startup (ns) | 2.25 | 2.04 | 3.17 | operating point fails | 1.38 | no |
+| loop_stability (LSB) | 1 | 0.04 | 4.0 | operating point fails | 2.1 | no |
+| branch_skew (ps), mean ± 3σ of 19 samples | ±40 | 16 ± 132 | | | | no |
+| jitter (ps rms, stretch, estimate from .noise) | 2 | 4.49 | 3.77 | operating point fails | 4.49 | no |
+| pd_current (µA, stretch, at 85 C) | 1 | | | | 2.89 | no |
+
+The fast-corner DNL figures come from an earlier run of the same `dnl` bench on the same cells. The
+rows `trimmed_skew`, `evm`, `model_agreement`, the logic bench rows and the flow rows have no bench
+yet.
+
+Bench run times, measured with eight benches running at once on an eight-core machine:
+
+| bench | run time |
+|---|---|
+| lock | 35 minutes for two EN phases at typical (the bench now runs one) |
+| top | 21 minutes at typical, with ctrl's transistor run for power |
+| dnl | 15 to 25 minutes |
+| skew | 6 minutes a sample, 20 samples |
+| jitter | 3 to 8 minutes |
+| pdown | under 5 minutes |
+
+The CI run took 64 minutes.
 
 ## Commands
 
