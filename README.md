@@ -54,7 +54,7 @@ Bench run times, measured with eight benches running at once on an eight-core ma
 
 | bench | run time |
 |---|---|
-| lock | 35 minutes for two EN phases at typical (the bench now runs one) |
+| lock | 15 minutes for one EN phase at typical, run alone (35 minutes for two phases with eight benches running) |
 | top | 21 minutes at typical, with ctrl's transistor run for power |
 | dnl | 15 to 25 minutes |
 | skew | 6 minutes a sample, 20 samples |
