@@ -86,7 +86,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata lock_early.txt v(en) v(xdut.lf_rst) v(xdut.xline.s0p) v(xdut.p8) v(ready) v(s1) v(s2) v(xdut.vctl)
+wrdata lock.txt v(en) v(xdut.lf_rst) v(xdut.xline.s0p) v(xdut.p8) v(ready) v(s1) v(s2) v(xdut.vctl)
 quit
 .endc
 .end

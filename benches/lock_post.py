@@ -55,7 +55,7 @@ def figures(path, vdd, vddd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-    for name, value in figures(folder / "lock_early.txt", vdd, vddd).items():
+    for name, value in figures(folder / "lock.txt", vdd, vddd).items():
         print(f"{name} = {value:.4f}")
 
 
