@@ -8,6 +8,12 @@ module ronphase_ctrl_ready (
   input  logic        lock,
   input  logic        bclk1,
   input  logic        bclk2,
+  input  logic        a1,
+  input  logic        a2,
+  input  logic        q0_1,
+  input  logic        q4_1,
+  input  logic        q0_2,
+  input  logic        q4_2,
   input  logic [7:0]  ph1,
   input  logic [7:0]  ph2,
   output logic        pd,
@@ -34,10 +40,18 @@ module ronphase_ctrl_ready (
     force dut.ready = 1'b1;
     force dut.r0 = '0;
     force dut.r1 = '0;
-    force dut.branch1.code = '0;
-    force dut.branch1.upd = 1'b0;
-    force dut.branch2.code = '0;
-    force dut.branch2.upd = 1'b0;
+    force dut.branch1.quadrant = '0;
+    force dut.branch1.captured = '0;
+    force dut.branch1.rise_part = '0;
+    force dut.branch1.fall_part = '0;
+    force dut.branch1.rise_toggle = 1'b0;
+    force dut.branch1.fall_toggle = 1'b0;
+    force dut.branch2.quadrant = '0;
+    force dut.branch2.captured = '0;
+    force dut.branch2.rise_part = '0;
+    force dut.branch2.fall_part = '0;
+    force dut.branch2.rise_toggle = 1'b0;
+    force dut.branch2.fall_toggle = 1'b0;
     #0.01;
     release dut.wake;
     release dut.lock_seen;
@@ -46,10 +60,18 @@ module ronphase_ctrl_ready (
     release dut.ready;
     release dut.r0;
     release dut.r1;
-    release dut.branch1.code;
-    release dut.branch1.upd;
-    release dut.branch2.code;
-    release dut.branch2.upd;
+    release dut.branch1.quadrant;
+    release dut.branch1.captured;
+    release dut.branch1.rise_part;
+    release dut.branch1.fall_part;
+    release dut.branch1.rise_toggle;
+    release dut.branch1.fall_toggle;
+    release dut.branch2.quadrant;
+    release dut.branch2.captured;
+    release dut.branch2.rise_part;
+    release dut.branch2.fall_part;
+    release dut.branch2.rise_toggle;
+    release dut.branch2.fall_toggle;
   end
 
 endmodule

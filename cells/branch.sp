@@ -1,4 +1,4 @@
-.subckt branch p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 sel0 sel1 sel2 sel3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ready upd pd trim0 trim1 trim2 trim3 s bclk vddd vss
+.subckt branch p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 sel0 sel1 sel2 sel3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ready upd pd trim0 trim1 trim2 trim3 s bclk q0 q4 a vddd vss
 
 * tap buffers
 xtb0 p0 q0 vddd vss tapbuf
@@ -23,8 +23,8 @@ xmuxa q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sel0 sel1 sel2 sel3 
 xmuxb q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q0 sel0 sel1 sel2 sel3 b vddd vss tgmux16
 
 xint a b t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 y vddd vss interp
-xarm y ready upd pd bclk vddd vss arm
-xout bclk trim0 trim1 trim2 trim3 pd s vddd vss outdrv
+xarm y ready upd pd bclk hold vddd vss arm
+xout bclk trim0 trim1 trim2 trim3 hold s vddd vss outdrv
 
 * long nets
 cwq0 q0 vss 5f

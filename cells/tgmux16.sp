@@ -82,8 +82,8 @@ xp40b tree sb3 l3_1 vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88
 * the tree drives only this inverter, so charge left on a newly selected branch drains before the tap edge
 xnb1 treeb tree vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ light load on the tree
 xpb1 treeb tree vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n
-xnb2 out treeb vss vss sg13_lv_nmos w=0.15u l=0.4u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ slow edge keeps the interpolation linear
-xpb2 out treeb vddd vddd sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
+xnb2 out treeb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ min size on sixteen slice gates, edge of about 0.2 ns
+xpb2 out treeb vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
 
 * wire
 cl1_0 l1_0 vss 0.5f

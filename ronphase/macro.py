@@ -255,7 +255,8 @@ def run_macro(corner, name, codes, extra_vectors=(), title="ronphase from near l
 
 def ctrl_record_vectors():
     """ctrl's inputs in the macro run, in the order that scripts/ctrl_power.py reads."""
-    return (["v(ckp)", "v(ckn)", "v(en)", "v(xdut.lock)", "v(xdut.bclk1)", "v(xdut.bclk2)"]
+    return (["v(ckp)", "v(ckn)", "v(en)", "v(xdut.lock)", "v(xdut.bclk1)", "v(xdut.bclk2)",
+             "v(xdut.a1)", "v(xdut.a2)", "v(xdut.q0_1)", "v(xdut.q4_1)", "v(xdut.q0_2)", "v(xdut.q4_2)"]
             + [f"v(ph1_{bit})" for bit in range(8)] + [f"v(ph2_{bit})" for bit in range(8)])
 
 
@@ -263,8 +264,16 @@ def ctrl_power(corner, data, start, stop, wake_period=2e-9, wake_cycles=16):
     """ctrl's supply power (W) from its synthesised netlist on kit-cell transistors, replaying the macro's inputs.
 
     The netlist has no forced start, so the replay opens with a wake-up at a faster clock (EN and lock high)
-    that brings it to READY, and then plays the macro's inputs from one cycle before the window."""
+    that brings it to READY, and then plays the macro's inputs from a quarter period before the window."""
     names = ctrl_record_vectors()
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise MeasureError(f"ctrl_power: the macro run did not record {' '.join(missing)}")
+    begin = start - PERIOD / 4
+    window = (data["time"] >= begin) & (data["time"] <= stop)
+    if not window.any():
+        raise MeasureError("ctrl_power: nothing recorded in the window")
+
     prefix_time = np.arange(0, wake_cycles * wake_period, wake_period / 20)
     phase = (prefix_time % wake_period) / wake_period
     prefix = {name: np.zeros_like(prefix_time) for name in names}
@@ -272,11 +281,15 @@ def ctrl_power(corner, data, start, stop, wake_period=2e-9, wake_cycles=16):
     prefix["v(ckn)"] = np.where((phase < 0.25) | (phase > 0.75), corner.vddd, 0.0)
     prefix["v(en)"][:] = corner.vddd
     prefix["v(xdut.lock)"][:] = corner.vddd
-    begin = start - PERIOD / 4
-    window = (data["time"] >= begin) & (data["time"] <= stop)
+
+    # a1 and a2 stay low in the wake-up while the taps already hold their first recorded level, so a mux A
+    # edge where the recording starts samples settled taps
+    for name in ("v(xdut.q0_1)", "v(xdut.q4_1)", "v(xdut.q0_2)", "v(xdut.q4_2)"):
+        prefix[name][:] = corner.vddd if data[name][window][0] > corner.vddd / 2 else 0.0
+
     shift = prefix_time[-1] + wake_period / 20 - begin
     time = np.concatenate([prefix_time, data["time"][window] + shift])
-    if np.any(data["v(ckp)"][window][:1] > corner.vddd / 2) or np.any(data["v(ckn)"][window][:1] < corner.vddd / 2):
+    if data["v(ckp)"][window][0] > corner.vddd / 2 or data["v(ckn)"][window][0] < corner.vddd / 2:
         raise MeasureError("ctrl_power: the window must open with CKP low and CKN high, as the wake-up ends")
     columns = []
     for name in names:

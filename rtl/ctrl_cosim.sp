@@ -1,21 +1,24 @@
 .subckt ctrl_cosim
-+ ckp ckn en lock bclk1 bclk2 ph1_0 ph1_1 ph1_2 ph1_3
-+ ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5
-+ ph2_6 ph2_7 pd lf_rst acq ready sel1_0 sel1_1 sel1_2 sel1_3
-+ th1_0 th1_1 th1_2 th1_3 th1_4 th1_5 th1_6 th1_7 th1_8 th1_9
-+ th1_10 th1_11 th1_12 th1_13 th1_14 th1_15 upd1 sel2_0 sel2_1 sel2_2
-+ sel2_3 th2_0 th2_1 th2_2 th2_3 th2_4 th2_5 th2_6 th2_7 th2_8
-+ th2_9 th2_10 th2_11 th2_12 th2_13 th2_14 th2_15 upd2 vddd vss
++ ckp ckn en lock bclk1 bclk2 a1 a2 q0_1 q4_1
++ q0_2 q4_2 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7
++ ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 pd lf_rst
++ acq ready sel1_0 sel1_1 sel1_2 sel1_3 th1_0 th1_1 th1_2 th1_3
++ th1_4 th1_5 th1_6 th1_7 th1_8 th1_9 th1_10 th1_11 th1_12 th1_13
++ th1_14 th1_15 upd1 sel2_0 sel2_1 sel2_2 sel2_3 th2_0 th2_1 th2_2
++ th2_3 th2_4 th2_5 th2_6 th2_7 th2_8 th2_9 th2_10 th2_11 th2_12
++ th2_13 th2_14 th2_15 upd2 vddd vss
 
 * input bridges
 * thresholds sit at half of VDDD, and the delay stands for the first gate behind each pin
 * (sg13g2_nand2_1, 44 to 57 ps at 50 ps slew and 5 fF in the typical Liberty)
 aadc [
-+ ckp ckn en lock bclk1 bclk2 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4
-+ ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7
++ ckp ckn en lock bclk1 bclk2 a1 a2 q0_1 q4_1 q0_2
++ q4_2 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1
++ ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7
 + ] [
-+ d_ckp d_ckn d_en d_lock d_bclk1 d_bclk2 d_ph1_0 d_ph1_1 d_ph1_2 d_ph1_3 d_ph1_4
-+ d_ph1_5 d_ph1_6 d_ph1_7 d_ph2_0 d_ph2_1 d_ph2_2 d_ph2_3 d_ph2_4 d_ph2_5 d_ph2_6 d_ph2_7
++ d_ckp d_ckn d_en d_lock d_bclk1 d_bclk2 d_a1 d_a2 d_q0_1 d_q4_1 d_q0_2
++ d_q4_2 d_ph1_0 d_ph1_1 d_ph1_2 d_ph1_3 d_ph1_4 d_ph1_5 d_ph1_6 d_ph1_7 d_ph2_0 d_ph2_1
++ d_ph2_2 d_ph2_3 d_ph2_4 d_ph2_5 d_ph2_6 d_ph2_7
 + ] ctrl_adc
 .model ctrl_adc adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p
 
@@ -23,8 +26,9 @@ aadc [
 * Icarus connects vector ports most significant bit first. The output delay is the
 * clock-to-Q of sg13g2_dfrbpq_1 (179 to 198 ps at 50 ps slew and 5 to 10 fF)
 acosim [
-+ d_ckp d_ckn d_en d_lock d_bclk1 d_bclk2 d_ph1_7 d_ph1_6 d_ph1_5 d_ph1_4 d_ph1_3
-+ d_ph1_2 d_ph1_1 d_ph1_0 d_ph2_7 d_ph2_6 d_ph2_5 d_ph2_4 d_ph2_3 d_ph2_2 d_ph2_1 d_ph2_0
++ d_ckp d_ckn d_en d_lock d_bclk1 d_bclk2 d_a1 d_a2 d_q0_1 d_q4_1 d_q0_2
++ d_q4_2 d_ph1_7 d_ph1_6 d_ph1_5 d_ph1_4 d_ph1_3 d_ph1_2 d_ph1_1 d_ph1_0 d_ph2_7 d_ph2_6
++ d_ph2_5 d_ph2_4 d_ph2_3 d_ph2_2 d_ph2_1 d_ph2_0
 + ] [
 + d_pd d_lf_rst d_acq d_ready d_sel1_3 d_sel1_2 d_sel1_1 d_sel1_0 d_th1_15 d_th1_14 d_th1_13
 + d_th1_12 d_th1_11 d_th1_10 d_th1_9 d_th1_8 d_th1_7 d_th1_6 d_th1_5 d_th1_4 d_th1_3 d_th1_2

@@ -2,8 +2,8 @@
 
 module ronphase_ctrl #(
   parameter int SETTLE_CYCLES = 10,
-  // CKP to branch-load delay less half a period, in LSB, from the top bench at typical (2.05 ns)
-  parameter int LOAD_OFFSET = 105
+  // quadrants of the mux A edge, as {P0, P4} sampled: 10, 11, 01, 00, whose loads take R0
+  parameter logic [3:0] QUADRANT_R0 = 4'b0011
 ) (
   input  logic        ckp,
   input  logic        ckn,
@@ -11,6 +11,12 @@ module ronphase_ctrl #(
   input  logic        lock,
   input  logic        bclk1,
   input  logic        bclk2,
+  input  logic        a1,
+  input  logic        a2,
+  input  logic        q0_1,
+  input  logic        q4_1,
+  input  logic        q0_2,
+  input  logic        q4_2,
   input  logic [7:0]  ph1,
   input  logic [7:0]  ph2,
   output logic        pd,
@@ -85,22 +91,25 @@ module ronphase_ctrl #(
     else     r1 <= r0;
 
   // branch registers
-  ronphase_branch #(.LOAD_OFFSET(LOAD_OFFSET)) branch1 (
-    .bclk(bclk1), .en, .ready, .r0(r0[15:8]), .r1(r1[15:8]),
+  ronphase_branch #(.QUADRANT_R0(QUADRANT_R0)) branch1 (
+    .bclk(bclk1), .a(a1), .q0(q0_1), .q4(q4_1), .en, .ready, .r0(r0[15:8]), .r1(r1[15:8]),
     .sel(sel1), .therm(therm1), .upd(upd1)
   );
 
-  ronphase_branch #(.LOAD_OFFSET(LOAD_OFFSET)) branch2 (
-    .bclk(bclk2), .en, .ready, .r0(r0[7:0]), .r1(r1[7:0]),
+  ronphase_branch #(.QUADRANT_R0(QUADRANT_R0)) branch2 (
+    .bclk(bclk2), .a(a2), .q0(q0_2), .q4(q4_2), .en, .ready, .r0(r0[7:0]), .r1(r1[7:0]),
     .sel(sel2), .therm(therm2), .upd(upd2)
   );
 
 endmodule
 
 module ronphase_branch #(
-  parameter int LOAD_OFFSET = 105
+  parameter logic [3:0] QUADRANT_R0 = 4'b0011
 ) (
   input  logic        bclk,
+  input  logic        a,
+  input  logic        q0,
+  input  logic        q4,
   input  logic        en,
   input  logic        ready,
   input  logic [7:0]  r0,
@@ -110,30 +119,57 @@ module ronphase_branch #(
   output logic        upd
 );
 
-  logic [7:0] code;
+  logic [1:0] quadrant;
+  logic [7:0] next, step, captured, code;
   logic [3:0] fine;
-  logic [7:0] load_phase;
-  logic use_r0;
+  logic [7:0] rise_part, fall_part;
+  logic rise_toggle, fall_toggle;
   logic load_clk;
 
-  // load source
-  // the load lands half a period after the current code's rising edge plus the path delay.
-  // R0 changes at phase 0 and R1 at phase 128, and the copy that is a quarter period or more
-  // away from its own update is taken.
-  assign load_phase = code + 8'(128 + LOAD_OFFSET);
-  assign use_r0 = load_phase[7] ^ load_phase[6];
+  // copy choice
+  // the mux A edge comes 0.5 ns or more before the load, so the taps that it samples are settled
+  // by the time the copy is chosen. R0 changes near P0 rising and R1 near P0 falling.
+  always_ff @(posedge a or negedge en)
+    if (!en) quadrant <= '0;
+    else     quadrant <= {~q0, ~(q0 ^ q4)};
 
-  // ready cannot make a falling edge here, and when it falls EN is already resetting the flops
+  assign next = QUADRANT_R0[quadrant] ? r0 : r1;
+
+  // the load registers are held in reset until READY, which rises between pulses of bclk. A reset
+  // taken from READY also reaches a simulation in which EN is low from time zero.
   assign load_clk = bclk & ready;
 
-  always_ff @(negedge load_clk or negedge en)
-    if (!en) begin
-      code <= '0;
-      upd  <= 1'b0;
+  // load by the step's sign
+  // the applied code is the XOR of a part set on the rising edge and a part set on the falling
+  // edge, so each select bit changes once and never glitches when the two edges alternate.
+  // A step below zero is applied on the rising edge, any other change on the falling edge.
+  assign code = rise_part ^ fall_part;
+  assign step = next - code;
+
+  always_ff @(posedge load_clk or negedge ready)
+    if (!ready) begin
+      captured    <= '0;
+      rise_part   <= '0;
+      rise_toggle <= 1'b0;
     end else begin
-      code <= use_r0 ? r0 : r1;
-      upd  <= ~upd;
+      captured <= next;
+      if (step[7]) begin
+        rise_part   <= next ^ fall_part;
+        rise_toggle <= ~rise_toggle;
+      end
     end
+
+  always_ff @(negedge load_clk or negedge ready)
+    if (!ready) begin
+      fall_part   <= '0;
+      fall_toggle <= 1'b0;
+    end else if (captured != code) begin
+      fall_part   <= captured ^ rise_part;
+      fall_toggle <= ~fall_toggle;
+    end
+
+  // upd toggles once for each change of the applied code
+  assign upd = rise_toggle ^ fall_toggle;
 
   // decode
   assign sel  = code[7:4];

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-INPUTS = (["ckp", "ckn", "en", "lock", "bclk1", "bclk2"]
+INPUTS = (["ckp", "ckn", "en", "lock", "bclk1", "bclk2", "a1", "a2", "q0_1", "q4_1", "q0_2", "q4_2"]
           + [f"ph1_{i}" for i in range(8)] + [f"ph2_{i}" for i in range(8)])
 
 EDGE = 20e-12

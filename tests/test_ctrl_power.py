@@ -1,10 +1,15 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
+
+from ronphase import macro
+from ronphase.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "ctrl_power.py"
@@ -12,7 +17,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 NETLIST = ROOT / "build" / "ctrl" / "ronphase_ctrl.sp"
 
-INPUTS = (["ckp", "ckn", "en", "lock", "bclk1", "bclk2"]
+NEW_INPUTS = ["a1", "a2", "q0_1", "q4_1", "q0_2", "q4_2"]
+INPUTS = (["ckp", "ckn", "en", "lock", "bclk1", "bclk2", *NEW_INPUTS]
           + [f"ph1_{i}" for i in range(8)] + [f"ph2_{i}" for i in range(8)])
 
 PERIOD = 5e-9
@@ -27,12 +33,12 @@ def write_header(folder):
     return path
 
 
-def write_load_netlist(folder):
-    # one strong inverter on CKP charging a known capacitor, with the ports of ronphase_ctrl
+def write_load_netlist(folder, driver="ckp"):
+    # one strong inverter on one input charging a known capacitor, with the ports of ronphase_ctrl
     path = folder / "load.sp"
     ports = " ".join(INPUTS)
     path.write_text(f".subckt ronphase_ctrl {ports} pd VDD VSS\n"
-                    "xdrive pd ckp VDD VSS sg13g2_inv_16\n"
+                    f"xdrive pd {driver} VDD VSS sg13g2_inv_16\n"
                     f"cload pd VSS {LOAD}\n"
                     ".ends ronphase_ctrl\n")
     return path
@@ -47,11 +53,11 @@ def clock(time, vddd, invert=False):
     return vddd * (1 - wave if invert else wave)
 
 
-def write_record(path, vddd, stop=30e-9, toggling=True, enable=True):
+def write_record(path, vddd, stop=30e-9, toggling=True, enable=True, clocked=("ckp",)):
     time = np.arange(0, stop + 1e-12, 10e-12)
     columns = []
     for name in INPUTS:
-        if name == "ckp" and toggling:
+        if name in ("ckp", *clocked) and toggling:
             volts = clock(time, vddd)
         elif name == "ckn" and toggling:
             volts = clock(time, vddd, invert=True)
@@ -83,12 +89,41 @@ def test_switched_capacitor_gives_cv2f(tmp_path, vddd):
     assert 0.95 * expected < power < 1.15 * expected
 
 
+@pytest.mark.parametrize("driver", NEW_INPUTS)
+def test_each_new_input_reaches_its_port(tmp_path, driver):
+    record = write_record(tmp_path / "record.txt", 1.2, clocked=(driver,))
+    status, power = run(record, write_load_netlist(tmp_path, driver), tmp_path)
+    assert status == 0
+    expected = LOAD * 1.2 ** 2 / PERIOD * 1e3
+    assert 0.95 * expected < power < 1.15 * expected
+
+
 def test_idle_record_is_leakage(tmp_path):
     netlist = write_load_netlist(tmp_path)
     busy = run(write_record(tmp_path / "busy.txt", 1.2), netlist, tmp_path)[1]
     status, idle = run(write_record(tmp_path / "idle.txt", 1.2, toggling=False), netlist, tmp_path, start=5)
     assert status == 0
     assert abs(idle) < 1e-4 and abs(idle) < 1e-3 * busy
+
+
+def test_record_order_is_the_netlist_port_order():
+    assert NETLIST.is_file(), "build the logic first: make -f mk/ctrl.mk"
+    text = NETLIST.read_text().replace("\n+", " ")
+    ports = re.search(r"^\.subckt\s+ronphase_ctrl\s+(.*)$", text, re.M).group(1).split()
+    assert ports[:len(INPUTS) + 1] == INPUTS + ["pd"]
+
+
+def test_macro_records_every_input_in_order():
+    instance = macro.instance_line().split()
+    ronphase = (ROOT / "cells" / "ronphase.sp").read_text().replace("\n+", " ")
+    logic = re.search(r"^xctrl\s+(.*)$", ronphase, re.M).group(1).split()
+    names = []
+    for vector in macro.ctrl_record_vectors():
+        inner, node = re.fullmatch(r"v\((xdut\.)?(\w+)\)", vector).groups()
+        assert node in (logic if inner else instance), vector
+        names.append(node)
+    assert names == INPUTS
+    assert logic[:len(INPUTS)] == INPUTS
 
 
 def test_power_down_is_leakage(tmp_path):
@@ -143,3 +178,64 @@ def test_failed_simulation_fails(tmp_path):
     record = write_record(tmp_path / "record.txt", 1.2, stop=12e-9)
     status, power = run(record, netlist, tmp_path)
     assert status != 0 and power is None
+
+
+def macro_data(vddd=1.2, stop=40e-9):
+    time = np.arange(0, stop, 10e-12)
+    data = {"time": time}
+    for vector in macro.ctrl_record_vectors():
+        data[vector] = np.zeros_like(time)
+    data["v(ckp)"] = clock(time, vddd)
+    data["v(ckn)"] = clock(time, vddd, invert=True)
+    data["v(en)"][:] = vddd
+    data["v(xdut.a1)"] = clock(time - 1e-9, vddd)
+    data["v(xdut.a2)"] = clock(time - 3e-9, vddd)
+    data["v(xdut.q0_1)"][:] = vddd
+    data["v(xdut.q4_2)"][:] = vddd
+    return data
+
+
+def replay(tmp_path, monkeypatch, data, start=20e-9, stop=35e-9):
+    calls = []
+
+    def fake_run(command, **options):
+        calls.append(command)
+        return SimpleNamespace(returncode=0, stdout="ctrl_power_mw = 0.4\n", stderr="")
+
+    monkeypatch.setattr(macro.subprocess, "run", fake_run)
+    corner = SimpleNamespace(folder=tmp_path, vddd=1.2, header=tmp_path / "header.sp")
+    power = macro.ctrl_power(corner, data, start, stop)
+    return power, calls, np.loadtxt(tmp_path / "ctrl_inputs.txt")
+
+
+def test_replay_record_holds_the_new_inputs(tmp_path, monkeypatch):
+    data = macro_data()
+    power, calls, record = replay(tmp_path, monkeypatch, data)
+    assert power == pytest.approx(0.4e-3)
+    assert record.shape[1] == 2 * len(INPUTS)
+
+    # wake-up prefix, then the window from a quarter period before the start
+    start = float(calls[0][calls[0].index("--start") + 1]) * 1e-9
+    shift = 16 * 2e-9 - (20e-9 - PERIOD / 4)
+    assert start == pytest.approx(20e-9 + shift, abs=1e-13)
+    time = record[:, 0]
+    prefix = time < 16 * 2e-9 - 1e-12
+    column = {name: record[:, 2 * index + 1] for index, name in enumerate(INPUTS)}
+    assert np.ptp(column["ckp"][prefix]) == pytest.approx(1.2)
+    assert np.all(column["a1"][prefix] == 0) and np.all(column["a2"][prefix] == 0)
+    assert np.all(column["q0_1"][prefix] == 1.2) and np.all(column["q4_2"][prefix] == 1.2)
+    assert np.all(column["q4_1"][prefix] == 0) and np.all(column["q0_2"][prefix] == 0)
+
+    window = ~prefix
+    source = (data["time"] >= 20e-9 - PERIOD / 4) & (data["time"] <= 35e-9)
+    assert time[window] - shift == pytest.approx(data["time"][source], abs=1e-15)
+    for vector, name in zip(macro.ctrl_record_vectors(), INPUTS):
+        assert column[name][window] == pytest.approx(data[vector][source], abs=1e-6), name
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.a2)", "v(xdut.q4_1)"])
+def test_replay_without_a_new_input_fails(tmp_path, monkeypatch, vector):
+    data = macro_data()
+    del data[vector]
+    with pytest.raises(MeasureError, match=re.escape(vector)):
+        replay(tmp_path, monkeypatch, data)
