@@ -6,7 +6,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pd 0 0
 vrst rst 0 {vddd}
-vctl vctl 0 {0.6*vdd}
+vctl vctl 0 {vlock}
 
 * clock through 50 ohm
 vckp ckp_source 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
@@ -14,11 +14,29 @@ vckn ckn_source 0 pulse({vdd} 0 0.2n 50p 50p 2.45n 5n)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 
-* line with its loads, loop held open
+* line with its loads at the lock vctl, loop held open
 xrx ckp ckn pd ck ckb vdda 0 ckrx
 xdl ck ckb vctl pd ref p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda 0 dline
 xpf ref p8 rst up upb dn dnb vdda 0 pfd
 xld ref p8 rst lock vdda 0 lockdet
+
+* tap wires to both branches
+cw0 p0 0 6f
+cw1 p1 0 6f
+cw2 p2 0 6f
+cw3 p3 0 6f
+cw4 p4 0 6f
+cw5 p5 0 6f
+cw6 p6 0 6f
+cw7 p7 0 6f
+cw8 p8 0 6f
+cw9 p9 0 6f
+cw10 p10 0 6f
+cw11 p11 0 6f
+cw12 p12 0 6f
+cw13 p13 0 6f
+cw14 p14 0 6f
+cw15 p15 0 6f
 
 * branch under test at code 0x08, trim 0
 vsel sel 0 0
@@ -30,7 +48,10 @@ vupd upd_source 0 pulse(0 {vddd} 3.3n 100p 100p 4.9n 10n)
 rupd upd_source upd 1k
 xbr p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 sel sel sel sel
 + one one one one one one one one sel sel sel sel sel sel sel sel
-+ ready upd pd trim trim trim trim s bclk vddd 0 branch
++ ready upd pd trim trim trim trim s bclk tap0 tap4 mux_a vddd 0 branch
+ctap0 tap0 0 3f
+ctap4 tap4 0 3f
+cmux_a mux_a 0 3f
 
 * other branch, tap buffers only
 xtb0 p0 q0 vddd 0 tapbuf
@@ -204,6 +225,7 @@ r_buffers sum_buffers_od4 0 1g
 + i(varh) i(varp) i(vod1) i(vod2) i(vod3) i(vod4)
 
 .control
+set num_threads=1
 * this is an estimate, because ngspice has no periodic noise analysis and its devices are
 * silent in transient. each switching stage is held at mid-swing with its input at the rail,
 * and the noise of its output current is weighted by the stage delay window, so that
@@ -226,18 +248,7 @@ let supply = 0
 let digital = 0
 let mid_vdda = 0
 let mid_vddd = 0
-let vctl_prev = 0
-let current_prev = 0
-let vctl_last = 0
-let current_last = 0
-let delay_last = 0
-let delay_prev = 0
-let current_goal = 0
-let vnext = 0
 let value = 0
-let iter = 0
-let err = 1
-let k = 0
 let bias = 0
 let line = 0
 let interp = 0
@@ -249,63 +260,17 @@ let td = 0
 let capacitance = 0
 let gain = 0
 
-* two probes of delay and stage current, the first at the netlist vctl
-let k = 0
-while k < 2
-  if k = 1
-    let vnext = 0.5*supply
-    alter vctl dc = $&vnext
-  end
-  tran 20p 6n
-  meas tran supply_a avg v(vdda) from=0 to=0.1n
-  meas tran supply_d avg v(vddd) from=0 to=0.1n
-  let supply = supply_a
-  let digital = supply_d
-  let mid_vdda = supply/2
-  let mid_vddd = digital/2
-  meas tran vctl_start avg v(vctl) from=0 to=0.1n
-  meas tran tsa when v(xdl.s0p)=$&mid_vdda rise=1
-  meas tran tpa when v(p8)=$&mid_vdda rise=1 td=$&tsa
-  meas tran ira avg i(vlra) from=0 to=0.1n
-  meas tran ifa avg i(vlfa) from=0 to=0.1n
-  let vctl_prev = vctl_last
-  let current_prev = current_last
-  let vctl_last = vctl_start
-  let current_last = (abs(ira) + abs(ifa))/2
-  let delay_last = tpa - tsa
-  let k = k + 1
-end
-
-* lock vctl from the stage current, because the delay goes as charge over current
-* then by secant on 1/delay once two runs are near lock
-while iter < 4
-  if iter = 0
-    let current_goal = current_last*delay_last/goal
-    let vnext = vctl_last + (current_goal - current_last)*(vctl_last - vctl_prev)/(current_last - current_prev)
-  else
-    let vnext = vctl_last + (1/goal - 1/delay_last)*(vctl_last - vctl_prev)/(1/delay_last - 1/delay_prev)
-  end
-  alter vctl dc = $&vnext
-  tran 20p 10n
-  meas tran tsa when v(xdl.s0p)=$&mid_vdda rise=2
-  meas tran tpa when v(p8)=$&mid_vdda rise=2
-  meas tran ira avg i(vlra) from=0 to=0.1n
-  meas tran ifa avg i(vlfa) from=0 to=0.1n
-  let vctl_prev = vctl_last
-  let current_prev = current_last
-  let vctl_last = vnext
-  let current_last = (abs(ira) + abs(ifa))/2
-  let delay_prev = delay_last
-  let delay_last = tpa - tsa
-  let err = delay_last - goal
-  let iter = iter + 1
-  if abs(err) < 20e-12
-    break
-  end
-end
+* one run at the lock vctl, long enough that the branch delays come from settled edges
+tran 50p 20n
+meas tran supply_a avg v(vdda) from=0 to=0.1n
+meas tran supply_d avg v(vddd) from=0 to=0.1n
+let supply = supply_a
+let digital = supply_d
+let mid_vdda = supply/2
+let mid_vddd = digital/2
 
 * branch stage delays
-meas tran tp0 when v(p0)=$&mid_vdda rise=1
+meas tran tp0 when v(p0)=$&mid_vdda rise=1 td=15n
 meas tran t1 when v(xbr.xtb0.mid)=$&mid_vddd fall=1 td=$&tp0
 meas tran t2 when v(xbr.xmuxa.tree)=$&mid_vddd rise=1 td=$&t1
 meas tran t3 when v(xbr.xmuxa.treeb)=$&mid_vddd fall=1 td=$&t2
@@ -498,25 +463,19 @@ setplot const
 let bias = shared - quiet
 let line = line + bias
 let total = line + interp + buffers
-if abs(err) < 20e-12
-  if vecmin(delay) > 0
-    if vecmin(current) > 0
-      if bias > 0
-        let value = vctl_last
-        echo "vctl_lock = $&value"
-        let value = delay_last*1e9
-        echo "line_delay_ns = $&value"
-        let value = sqrt(line)*1e12
-        echo "jitter_line_ps = $&value"
-        let value = sqrt(bias)*1e12
-        echo "jitter_line_bias_ps = $&value"
-        let value = sqrt(interp)*1e12
-        echo "jitter_interp_ps = $&value"
-        let value = sqrt(buffers)*1e12
-        echo "jitter_buffers_ps = $&value"
-        let value = sqrt(total)*1e12
-        echo "jitter_ps = $&value"
-      end
+if vecmin(delay) > 0
+  if vecmin(current) > 0
+    if bias > 0
+      let value = sqrt(line)*1e12
+      echo "jitter_line_ps = $&value"
+      let value = sqrt(bias)*1e12
+      echo "jitter_line_bias_ps = $&value"
+      let value = sqrt(interp)*1e12
+      echo "jitter_interp_ps = $&value"
+      let value = sqrt(buffers)*1e12
+      echo "jitter_buffers_ps = $&value"
+      let value = sqrt(total)*1e12
+      echo "jitter_ps = $&value"
     end
   end
 end
