@@ -2,36 +2,44 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ronphase import macro, measure  # noqa: E402
+from ronphase import line, macro, measure  # noqa: E402
 from ronphase.measure import PERIOD  # noqa: E402
 
-SEGMENTS = (0x00, 0x40, 0x80, 0xC0)
-HOLD = 2
-START = 3
+FINE = 8
+# every other segment, so each tap buffer is read once through one of the two muxes; one segment a cycle,
+# falling, because a falling step brings the next edge sooner than a rising one
+SEGMENTS = list(reversed(range(0, 16, 2)))
+CODES = [16 * segment + FINE for segment in SEGMENTS]
+# a step of two segments leaves the new code 1.4 ns before its tap edge when it changes 3 ns after the
+# last one, while that code's pulse is still high
+CHANGE_AFTER = 3e-9
 
 
 def main():
     started = time.time()
     corner = macro.Corner()
-    run = [SEGMENTS[0]] * START + [code for code in SEGMENTS for _ in range(HOLD)] + [SEGMENTS[-1]]
-    vectors = macro.register_vectors(1) + macro.register_vectors(2)
-    data, samples, stop = macro.run_macro(corner, "skew", [run, run], vectors, "ronphase at equal codes")
-    first = measure.edges(data["time"], data["v(s1)"], corner.vddd)
-    second = measure.edges(data["time"], data["v(s2)"], corner.vddd)
-    times, skew = measure.paired_skew(first[first > samples[2]], second, PERIOD / 4)
-    codes1 = macro.register_code(data, 1, corner.vddd, times)
-    codes2 = macro.register_code(data, 2, corner.vddd, times - skew)
-    by_segment = []
-    for code in SEGMENTS:
-        chosen = skew[(codes1 == code) & (codes2 == code)]
-        if chosen.size == 0:
-            raise measure.MeasureError(f"no pair of edges at code {code:#04x}")
-        by_segment.append(chosen.mean())
-        print(f"skew_{code:02x}_ps = {chosen.mean() * 1e12:.3f}")
-    print(f"skew_ps = {measure.worst(by_segment) * 1e12:.3f}")
+    vctl, tap_phase = line.lock_vctl(corner)
+
+    expected, changes = line.schedule(CODES, tap_phase, line.CLOCK_START + PERIOD, change_after=CHANGE_AFTER)
+    stop = expected[-1] + CHANGE_AFTER
+    data = line.run_branches(corner, vctl, [CODES, CODES], [changes, changes], stop, "skew",
+                             "ronphase branches at equal codes on the line")
+
+    found = []
+    for branch in (1, 2):
+        rising = measure.edges(data["time"], data[f"v(s{branch})"], corner.vddd)
+        try:
+            found.append(line.carried_edges(rising, expected, CHANGE_AFTER))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"branch {branch}: {error}") from None
+    skew = found[0] - found[1]
+    for segment, value in sorted(zip(SEGMENTS, skew)):
+        print(f"skew_s{segment}_ps = {value * 1e12:.3f}")
+    delay, _ = line.line_delay(data, corner.vdd, after=expected[0], cycles=None)
+    print(f"line_error_ps = {(delay - line.HALF_PERIOD) * 1e12:.3f}")
+    print(f"branch_delay_ns = {(found[0] - expected).mean() * 1e9:.4f}")
+    print(f"skew_ps = {measure.worst(skew) * 1e12:.3f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
 
 
