@@ -8,6 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ronphase import macro, measure  # noqa: E402
 from ronphase.measure import PERIOD  # noqa: E402
 
+# the loop recovers from the start of a near-lock run with a time constant of about 30 ns, so the first
+# code is held this many cycles before the offset is taken
+SETTLE = 15
 CALIBRATION = 5
 RANDOM = 20
 TAIL = 2
@@ -17,13 +20,13 @@ CALIBRATION_CODES = (0x00, 0x40)
 NEAR_SWITCH = {2: 12, 6: 22, 10: 32}
 HELD = (4, 8, 12)
 # supply power is taken over the last random codes, where both branches change code every cycle
-POWER_CYCLES = 7
+POWER_CYCLES = 4
 
 
 def schedule(seed, first):
     """Codes sampled on successive CKP edges: calibration, then random codes with near-switch pairs and held codes."""
     generator = np.random.default_rng(seed)
-    codes = [first] * CALIBRATION
+    codes = [first] * (SETTLE + CALIBRATION)
     for index in range(RANDOM):
         previous = codes[-1]
         if index in NEAR_SWITCH:
@@ -45,8 +48,8 @@ def main():
     record = ["i(vdda)", "i(vddd)", *macro.ctrl_record_vectors()]
     data, samples, stop = macro.run_macro(corner, "top", codes, record, "ronphase with random codes")
 
-    start = samples[2]
-    calibrated = samples[CALIBRATION]
+    start = samples[SETTLE]
+    calibrated = samples[SETTLE + CALIBRATION]
     total = 0
     for branch in (1, 2):
         edges = measure.edges(data["time"], data[f"v(s{branch})"], corner.vddd)
@@ -62,7 +65,7 @@ def main():
             print(f"fault s{branch}: {reason}")
     print(f"code_faults = {total}")
 
-    window = samples[CALIBRATION + RANDOM - POWER_CYCLES], samples[CALIBRATION + RANDOM]
+    window = samples[SETTLE + CALIBRATION + RANDOM - POWER_CYCLES], samples[SETTLE + CALIBRATION + RANDOM]
     analog = sum(macro.average_power(data["time"], data[f"i({supply})"], *window, volts)
                  for supply, volts in (("vdda", corner.vdd), ("vddd", corner.vddd)))
     print(f"analog_power_mw = {analog * 1e3:.4f}")

@@ -173,35 +173,6 @@ def average_power(time, current, start, stop, volts):
     return -volts * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
 
-def prelock(corner, tstop=150e-9, acquire_until=60e-9):
-    """Lock the line alone, with its real tap loads, and return vctl at the end: the start point of a macro run."""
-    taps = " ".join(TAPS)
-    body = [
-        "vdda vdda 0 {vdd}".replace("{vdd}", str(corner.vdd)),
-        f"vddd vddd 0 {corner.vddd}",
-        "vgnd vss 0 0",
-        *clock_lines(corner.vdd),
-        "vpd pd 0 0",
-        f"vrst lf_rst 0 pwl(0 {corner.vdd} {CLOCK_START + 2 * PERIOD:.4g} {corner.vdd} {CLOCK_START + 2 * PERIOD + 1e-10:.4g} 0)",
-        f"vacq acq 0 pwl(0 {corner.vdd} {acquire_until:.4g} {corner.vdd} {acquire_until + 1e-10:.4g} 0)",
-        "xrx ckp ckn pd ck ckb vdda vss ckrx",
-        f"xline ck ckb vctl pd ref {taps} vdda vss dline",
-        "xpfd ref p8 lf_rst up upb dn dnb vdda vss pfd",
-        "xpump up upb dn dnb acq lf_rst pd vctl vdda vss cpump",
-        "xlock ref p8 lf_rst lock vdda vss lockdet",
-    ]
-    # each tap drives one tapbuf of each branch and its wire; the buffers switch, so their Miller charge counts
-    for tap in TAPS:
-        body.append(f"cgw_{tap} {tap} vss 6f")
-        for branch in (1, 2):
-            body += [f"xtb{branch}_{tap} {tap} q{branch}_{tap} vddd vss tapbuf", f"cq{branch}_{tap} q{branch}_{tap} vss 10f"]
-    body += record("prelock", ["v(vctl)"], tstop, step="50p", start_from_ic=True)
-    run(deck(corner, body, "line alone, locking"), corner.folder, "prelock")
-    data = read(corner.folder, "prelock", ["v(vctl)"])
-    tail = data["time"] > tstop - 4 * PERIOD
-    return float(np.mean(data["v(vctl)"][tail]))
-
-
 def register_vectors(branch):
     return [f"v(xdut.sel{branch}_{bit})" for bit in range(4)] + [f"v(xdut.th{branch}_{bit})" for bit in range(15)]
 
@@ -228,7 +199,9 @@ def held_phases(edges, codes, clock_start):
 
 def run_macro(corner, name, codes, extra_vectors=(), title="ronphase from near lock"):
     """Run the macro from near lock with codes[b][n] sampled on the n-th CKP edge; return (data, sample times, stop)."""
-    vctl = prelock(corner)
+    # the loop starts where the line alone gives T/2
+    from ronphase import line
+    vctl, _ = line.lock_vctl(corner)
     samples = NEAR_LOCK_CLOCK_START + PERIOD * np.arange(len(codes[0]))
     changes = samples - PERIOD / 2
     changes[0] = 0.0
@@ -260,7 +233,7 @@ def ctrl_record_vectors():
             + [f"v(ph1_{bit})" for bit in range(8)] + [f"v(ph2_{bit})" for bit in range(8)])
 
 
-def ctrl_power(corner, data, start, stop, wake_period=2e-9, wake_cycles=16):
+def ctrl_power(corner, data, start, stop, wake_period=1e-9, wake_cycles=16):
     """ctrl's supply power (W) from its synthesised netlist on kit-cell transistors, replaying the macro's inputs.
 
     The netlist has no forced start, so the replay opens with a wake-up at a faster clock (EN and lock high)
