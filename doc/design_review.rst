@@ -2,7 +2,9 @@ Design review findings
 ======================
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases by
-hand. A second reading of the plan against the specification added cases C1 to C3. Each finding
+hand. A second reading of the plan against the specification added cases C1 to C3. The first
+circuit was then measured block by block at the four corners, and a review of the revised plan
+added R11 to R26. Each finding
 below holds its failing case, its severity, the fix taken (or the reason for none) and the bench
 or run that covers it. A finding whose covering run is not built yet says so, and its part stands
 in ``signoff/pending``.
@@ -20,9 +22,9 @@ in ``signoff/pending``.
      - Selects switched 0.6 ns after the branch's rising edge gave two or three rising edges in one
        cycle (0x05 then 0x8C gave a second edge at 3.33 ns, 0xE0 a third at 4.98 ns).
      - high
-     - One rising edge per output cycle. arm passes whole pulses of y, the passed pulse's falling
-       edge disarms it and clocks the branch register, and arm re-arms after y is seen low behind a
-       settling delay.
+     - One rising edge per output cycle. arm passes whole pulses of y, the branch register
+       captures on the passed pulse's rising edge, and arm passes the next edge only once a replica
+       of the update path has caught up with the change (R17).
      - ``top`` bench, ``code_faults`` with random codes every cycle
    * - R2
      - Multiplexers hung on the taps loaded the line with the codes. The step 0x1F to 0x20 went
@@ -35,14 +37,14 @@ in ``signoff/pending``.
        a 0.3 ns pulse.
      - high
      - arm enables the output on the branch's own falling edge after READY.
-     - ``lock`` bench, branch 1 at 0x80, ``phase_at_ready_lsb``. It fails (128 LSB) for another
-       cause, the reset code in the branch register, which is pending
+     - ``lock`` bench, branch 1 at 0x80, ``phase_at_ready_lsb``. The first passed pulse after READY
+       only loads the code, so S starts with the presented code (0.48 LSB at typical)
    * - R4
      - With a slow shared node, 0x08 to 0x50 put y at 0.48 of the swing when P5 rose 206 ps after
        the switch, so a partial clock could split sel from therm.
      - high
-     - Hysteresis on y, so a runt is a full pulse or none, and the register clocked by the passed
-       pulse's falling edge.
+     - Hysteresis on y, so a runt is a full pulse or none, and the pass decision latched on y's
+       rising edge, so a pulse is passed whole or not at all.
      - ``top`` bench, code pairs whose new tap rises just after the switch
    * - R5
      - R1 sampling PH directly on CKN could take a half-changed code (0x7F to 0x80 as 0xFF or 0x00).
@@ -87,18 +89,17 @@ in ``signoff/pending``.
        had switched sel and therm, see the old y still low, re-arm, and then pass the new tap's
        pulse that was already high, about 20 LSB early.
      - high
-     - arm re-arms only after the branch's ``upd`` output toggles, then waits about 1.6 ns (the time
-       a new code takes through the multiplexer and the interpolator), then for y low. On the
-       synthesised netlist upd switches up to 360 ps before the last therm bit, which the 1.6 ns
-       covers at typical. The SDC path from the branch clock to sel, therm and upd is not written.
+     - Replaced by R17's fix: arm decides on each rising edge of y whether a replica of the update
+       path, started by ``upd``, has caught up. The replica holds two decode gates for the therm
+       decode that follows ``upd`` on the synthesised netlist. The SDC path from the branch clock to
+       sel, therm and upd is not written.
      - ``top`` bench at typical. The corners, the routed delays and the SDC are pending
    * - C2
      - Choosing R0 or R1 from the code's nominal quadrant keeps a quarter period of margin only if
        the load delay is a multiple of T/4. At 1.4 ns, 0x3F loads from R0 while R0 changes.
      - high
-     - The choice is made from the code plus the measured CKP-to-load delay (``LOAD_OFFSET`` = 105
-       LSB in the RTL, read from the bclk edges of the ``top`` run at typical), so each copy is read
-       near the middle of its stable half period.
+     - Replaced by R20's fix: the choice comes from the quadrant of the branch's own mux A edge,
+       sampled from the taps P0 and P4, so it no longer depends on a delay read at one corner.
      - ``top`` bench at typical counts any mixed or wrong code as a fault. The margin at each
        corner and the SDC are pending
    * - C3
@@ -109,3 +110,115 @@ in ``signoff/pending``.
        reports the worst. A mismatch budget of its own and the trim bench over all sixteen
        segments are pending.
      - ``skew`` bench (four segments). ``trim`` is not built yet (pending)
+   * - R11
+     - The line could not reach T/2 at either slow corner: its fastest eight-stage delay was 3.04 ns
+       at slow_1p08V_85C and 2.99 ns at slow_1p08V_m40C, and its start delay 3.1 ns.
+     - high
+     - Not mended yet. rbias must take vbn and vbp to the rails at the top of vctl, with lighter
+       tap loads.
+     - ``lock`` (startup, static error) at the slow corners, still failing (pending). A ``line``
+       bench of its own is not built yet
+   * - R12
+     - The typical static error was read from a run still drifting, and the pump's up and down
+       currents were never within 5 %, with a reset pulse of 135 to 223 ps.
+     - high
+     - Not mended yet. A current-steering pump with acq-gated acquisition switches, matched within
+       3 %, and a reset pulse of at most 80 ps.
+     - ``lock`` ``static_error_ps``. The ``pump`` bench is not built yet (pending)
+   * - R13
+     - The loop gain was 0.095 at typical and 0.24 at fast, and the fast loop overshot 2.1 LSB with
+       the acquisition current.
+     - high
+     - Not mended yet. A smaller loop filter, a pump current that tracks the line, and acq ended on
+       a coarse window.
+     - ``lock`` ``overshoot_lsb`` at every corner (pending at the corners)
+   * - R14
+     - The lock window did not track the line (-72 to +58 ps at typical, about ±150 ps at slow), so
+       READY could rise with about 2 LSB of error.
+     - high
+     - Not mended yet. A window of starved stages on vbn and vbp, about ±40 ps and centred.
+     - ``lock`` ``phase_at_ready_lsb`` at every corner (pending)
+   * - R15
+     - The lock bench's operating point failed at slow_1p08V_m40C with the loop filter floating.
+     - medium
+     - Not mended yet. Start from power-down or set vctl by ``.ic``.
+     - ``lock`` at slow_1p08V_m40C (pending)
+   * - R16
+     - One path from tap to S had σ = 23 ps, so the branch skew was about 98 ps at three sigma.
+     - high
+     - Not mended yet. Each stage that reads a slow edge gets its share of σ ≤ 4.7 ps a path and
+       devices sized from the kit's mismatch parameters.
+     - ``skew``, 20 samples (pending)
+   * - R17
+     - No fixed re-arm delay worked at any corner: y rose from the switch 1.45 to 1.69 ns after the
+       branch clock at typical, 2.13 to 2.20 ns at slow and 1.06 to 1.33 ns at fast.
+     - high
+     - arm re-arms from a replica of the update path started by each ``upd`` toggle (two decode
+       gates, a select inverter with its gate load, one mux leg and output stage, a quarter of the
+       interpolator node). The pass decision is a latch that is open while y is low and closes on
+       y's rising edge. ``upd`` toggles only on a change of the applied code.
+     - ``top`` ``code_faults`` at typical. The corners are pending
+   * - R18
+     - The DNL run drifted 4.1 LSB while it measured, and one late edge came from the re-arm
+       window.
+     - high
+     - The ``dnl`` bench runs the line at a fixed vctl that it finds itself, with no loop to drift,
+       and R17's fix removes the re-arm window.
+     - ``dnl`` at every corner (pending)
+   * - R19
+     - Tap buffers took 85 µW a branch and arm 48 µW, and the PA-driver inverter was counted in
+       the macro's power.
+     - medium
+     - arm has no flop clocked every cycle (one latch, and an enable flop whose clock stops once
+       set). Tap-buffer gating and the load's own supply are not built yet.
+     - ``top`` ``power_mw`` (pending)
+   * - R20
+     - LOAD_OFFSET came from the typical run, so at slow_1p08V_85C the copy choice kept 16 of 64 LSB
+       of margin, and d_cosim gave ctrl one clock-to-Q at every corner.
+     - high
+     - The choice comes from the quadrant of the branch's own mux A edge, sampled from the buffered
+       taps P0 and P4 (``QUADRANT_R0`` in the RTL). ctrl's d_cosim delays per corner are not set yet.
+     - ``top`` at typical. The corners and the flow's SDC are pending
+   * - R21
+     - Under a rule that loads every code on the rising edge, a positive step above about +100° at
+       fast passed an early switch edge (0x00 to 0x70 gave a period of 0.44 T).
+     - high
+     - The step's sign sets the switch: below zero on the rising edge of the passed pulse, zero or
+       more on its falling edge. The applied code is the XOR of a rising-edge part and a
+       falling-edge part, so no select bit glitches.
+     - ``top`` with +90° to +179° steps (``tests/test_ctrl_rules.py`` checks the rule in RTL). The
+       fast corner is pending
+   * - R22
+     - At slow the first circuit took 2.13 to 2.20 ns to reach y, against the 2.0 ns budget, and the
+       lock bench's 0x80 branch made a -180° step from the reset code at its first load.
+     - high
+     - The mux output stage was cut from L = 0.4 µm to 0.13 µm, which shortens the path from a tap
+       to the branch clock by about 0.4 ns, and after READY the first passed pulse only loads the
+       code, so S starts on the next one. Biasing the mux output stage and slices from vbn and vbp
+       is not built yet.
+     - ``lock`` ``phase_at_ready_lsb`` and ``top`` at typical. The slow corner is pending
+   * - R23
+     - Taps sampled by the load itself can steer that load into a bit-by-bit mix of two codes, which
+       Icarus cannot show.
+     - high
+     - The quadrant is sampled by the mux A edge, which comes at least 0.5 ns before the load.
+     - The run of ctrl on kit-cell transistors with the load swept across P4's edge is not built
+       yet (pending)
+   * - R24
+     - The power table added to 0.91 mW with several blocks under-counted.
+     - medium
+     - Budgets taken from measured figures (1.06 mW). The savings toward 0.9 mW are not made yet.
+     - ``top`` ``power_mw`` (pending)
+   * - R25
+     - The benches as listed needed at least 384 core-minutes, against 240.
+     - high
+     - ``skew`` and ``dnl`` run the line at a vctl that they find themselves and both branches,
+       without ctrl. ``.ci/run`` prints its wall time and the run minutes that each bench prints.
+     - CI's printed core-minutes and the README's bench times
+   * - R26
+     - The jitter bench's lock search reported a lock point at slow_1p08V_85C where the line cannot
+       reach T/2.
+     - medium
+     - The jitter bench takes its vctl from the same search as ``skew`` and ``dnl``, which fails
+       when T/2 is out of the line's range.
+     - ``jitter`` at every corner

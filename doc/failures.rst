@@ -84,6 +84,47 @@ Re-arm too early, then too late
    0x80 was 7.5 LSB off. The delay sits at about 1.6 ns, which works at typical only with a narrow
    window. This is listed.
 
+Early first edge after a large negative step
+   With the code loaded on the passed pulse's rising edge, a step of -116 or -128 LSB switched the
+   selects only about 0.35 ns before the new tap's edge, because the path from a tap to the
+   branch clock took 1.84 ns, 0.55 ns of it in the mux output stage (L = 0.4 um). The mux output
+   never fell fully, and the new code's first edge came 7 to 10 LSB early. The output stage is now
+   0.15/0.3 um at L = 0.13 um, and the path takes 1.44 ns. These figures come from short runs of one
+   branch (schematic, typical) with tap sources of 300 ps edges, not from a committed bench.
+
+Replica too slow for a -180 degree step
+   The first replica of the update path (four decode gates, the old mux output stage and 20 % more
+   node capacitance) let arm decide 1.83 ns after upd, 0.18 ns before the edge of a -128 LSB step.
+   With two decode gates, the new output stage and a quarter of the interpolator node, the margin
+   is 0.41 ns, and the replica still settles 0.44 ns after the switch pulse of a +120 LSB step
+   (same short runs).
+
+First pulse after READY at the reset code
+   In the ``lock`` bench at typical, the first S1 pulse after READY came at code 0x00's phase, 128
+   LSB from the 0x80 presented, because the branch register loaded only on the falling edge of a
+   passed pulse. arm now passes the first pulse after READY to ctrl alone, which loads the code on
+   its rising edge, and enables S on that pulse's falling edge. The ``lock`` bench at typical reads
+   0.48 LSB.
+
+Taps loaded unequally by the copy choice
+   The first wires from q0, q4 and the mux A output to ctrl added 3 fF to those nets only. Codes of
+   segment 0 came about 2.7 LSB late against the others, and the interpolator's gain fell, so the
+   ``top`` run at typical counted 29 code faults. Every tap buffer output and both mux outputs now
+   carry one equal minimum inverter, and the wires to ctrl hang behind a second one.
+
+Near-lock start kicks the loop
+   In a ``top`` run at typical the loop filter fell by 24 mV within the first cycles after the
+   start from near lock and recovered with a time constant of about 30 ns, so the outputs drifted
+   about 6 LSB against CKP while the codes were measured (17 code faults, none when the phases were
+   taken against the line's own P0). The run starts the pfd with its ref input disabled, as after
+   a reset, so the first dn pulse lasts until ref's next edge, about 1 ns of pump current. The
+   first code is now held for 15 cycles before the offset is taken.
+
+Branch registers unknown in Icarus
+   With EN low from time zero, Icarus saw no falling edge of EN, so the branch registers, which are
+   clocked only once READY is set, stayed unknown and d_cosim showed them as code 0. They take their
+   reset from READY now, which the sequencer clears on the clock while EN is low.
+
 Tap buffer crowbar limiters
    Series limiters in tapbuf saved no power, because the load on its output dominates. They were
    removed.
@@ -145,12 +186,6 @@ Open failures
 -------------
 
 These were found by the benches and are not mended yet. Each stands in ``signoff/pending``.
-
-First pulse after READY at the reset code
-   In the ``lock`` bench at typical, the first S1 pulse after READY came at code 0x00's phase, 128
-   LSB from the 0x80 presented. The branch register loads only on the falling edge of a passed
-   pulse, so the first pulse that arm passes after READY carries the register's reset value. The
-   register must load once before arm enables the output, for example on the enable edge itself.
 
 Loop too slow at the slow corner
    At slow_1p08V_85C the line locks at about 84 % of its fastest speed, where the delay hardly moves

@@ -233,7 +233,8 @@ def ctrl_record_vectors():
             + [f"v(ph1_{bit})" for bit in range(8)] + [f"v(ph2_{bit})" for bit in range(8)])
 
 
-def ctrl_power(corner, data, start, stop, wake_period=1e-9, wake_cycles=16):
+# the sequencer reaches READY about 16.5 prefix cycles after EN, so 18 leave one cycle to spare
+def ctrl_power(corner, data, start, stop, wake_period=2e-9, wake_cycles=18):
     """ctrl's supply power (W) from its synthesised netlist on kit-cell transistors, replaying the macro's inputs.
 
     The netlist has no forced start, so the replay opens with a wake-up at a faster clock (EN and lock high)
@@ -247,7 +248,7 @@ def ctrl_power(corner, data, start, stop, wake_period=1e-9, wake_cycles=16):
     if not window.any():
         raise MeasureError("ctrl_power: nothing recorded in the window")
 
-    prefix_time = np.arange(0, wake_cycles * wake_period, wake_period / 20)
+    prefix_time = np.arange(wake_cycles * 20) * (wake_period / 20)
     phase = (prefix_time % wake_period) / wake_period
     prefix = {name: np.zeros_like(prefix_time) for name in names}
     prefix["v(ckp)"] = np.where((phase > 0.25) & (phase < 0.75), corner.vddd, 0.0)
@@ -276,6 +277,10 @@ def ctrl_power(corner, data, start, stop, wake_period=1e-9, wake_cycles=16):
          "--cells", str(cells), "--start", f"{(start + shift) * 1e9:.4f}"],
         capture_output=True, text=True)
     match = re.search(r"^ctrl_power_mw = (\S+)$", done.stdout, re.M)
-    if done.returncode != 0 or not match:
+    ready = re.search(r"^ready_at_start = (\S+)$", done.stdout, re.M)
+    if done.returncode != 0 or not match or not ready:
         raise MeasureError(f"ctrl power run failed: {(done.stderr or done.stdout).strip()[-300:]}")
+    # a wake-up that did not reach READY leaves the branch registers idle through the window
+    if float(ready[1]) < corner.vddd / 2:
+        raise MeasureError(f"ctrl power run: READY is {float(ready[1]):.3f} V when the window opens")
     return float(match[1]) * 1e-3

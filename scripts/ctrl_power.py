@@ -86,7 +86,7 @@ def netlist_ports(path):
     if not match:
         raise ReplayError(f"{path}: no subcircuit ronphase_ctrl")
     ports = match.group(1).split()
-    missing = [name for name in INPUTS + ["VDD", "VSS"] if name not in ports]
+    missing = [name for name in INPUTS + ["ready", "VDD", "VSS"] if name not in ports]
     if missing:
         raise ReplayError(f"{path}: ports missing: {' '.join(missing)}")
     return ports
@@ -137,6 +137,7 @@ def write_deck(args, time, volts, ports):
               f".tran {STEP} {stop:.6g}",
               f".meas tran ctrl_current avg i(vctrl) from={start:.6g} to={stop:.6g}",
               f".meas tran ctrl_power_mw param='-ctrl_current*{args.vddd}*1e3'",
+              f".meas tran ready_at_start find v(ready) at={start:.6g}",
               "",
               ".control",
               "set num_threads=1",
@@ -171,12 +172,15 @@ def run_deck(deck):
                        text, re.I | re.M)
     if status != 0 or failed or not match:
         raise ReplayError(f"ngspice failed or the measure is missing, see {log}")
+    ready = re.search(r"^ready_at_start\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not ready:
+        raise ReplayError(f"the level of READY is missing, see {log}")
 
     # a small negative figure is solver noise on leakage, a large one a wrong sign
     power = float(match.group(1))
     if power < -1e-6:
         raise ReplayError(f"negative supply power {power} mW, see {log}")
-    return power
+    return power, float(ready.group(1))
 
 
 def main():
@@ -199,11 +203,12 @@ def main():
         ports = netlist_ports(args.netlist)
         time, volts = read_record(args.record, args.vddd)
         write_deck(args, time, volts, ports)
-        power = run_deck(args.deck)
+        power, ready = run_deck(args.deck)
     except ReplayError as error:
         print(f"ctrl_power: {error}", file=sys.stderr)
         return 1
     print(f"ctrl_power_mw = {power:.6g}")
+    print(f"ready_at_start = {ready:.4g}")
     return 0
 
 

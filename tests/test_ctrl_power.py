@@ -33,13 +33,14 @@ def write_header(folder):
     return path
 
 
-def write_load_netlist(folder, driver="ckp"):
+def write_load_netlist(folder, driver="ckp", ready="VDD"):
     # one strong inverter on one input charging a known capacitor, with the ports of ronphase_ctrl
     path = folder / "load.sp"
     ports = " ".join(INPUTS)
-    path.write_text(f".subckt ronphase_ctrl {ports} pd VDD VSS\n"
+    path.write_text(f".subckt ronphase_ctrl {ports} pd ready VDD VSS\n"
                     f"xdrive pd {driver} VDD VSS sg13g2_inv_16\n"
                     f"cload pd VSS {LOAD}\n"
+                    f"rready ready {ready} 1k\n"
                     ".ends ronphase_ctrl\n")
     return path
 
@@ -195,12 +196,12 @@ def macro_data(vddd=1.2, stop=40e-9):
     return data
 
 
-def replay(tmp_path, monkeypatch, data, start=20e-9, stop=35e-9):
+def replay(tmp_path, monkeypatch, data, start=20e-9, stop=35e-9, ready=1.2):
     calls = []
 
     def fake_run(command, **options):
         calls.append(command)
-        return SimpleNamespace(returncode=0, stdout="ctrl_power_mw = 0.4\n", stderr="")
+        return SimpleNamespace(returncode=0, stdout=f"ctrl_power_mw = 0.4\nready_at_start = {ready}\n", stderr="")
 
     monkeypatch.setattr(macro.subprocess, "run", fake_run)
     corner = SimpleNamespace(folder=tmp_path, vddd=1.2, header=tmp_path / "header.sp")
@@ -216,10 +217,10 @@ def test_replay_record_holds_the_new_inputs(tmp_path, monkeypatch):
 
     # wake-up prefix, then the window from a quarter period before the start
     start = float(calls[0][calls[0].index("--start") + 1]) * 1e-9
-    shift = 16 * 2e-9 - (20e-9 - PERIOD / 4)
+    shift = 18 * 2e-9 - (20e-9 - PERIOD / 4)
     assert start == pytest.approx(20e-9 + shift, abs=1e-13)
     time = record[:, 0]
-    prefix = time < 16 * 2e-9 - 1e-12
+    prefix = time < 18 * 2e-9 - 1e-12
     column = {name: record[:, 2 * index + 1] for index, name in enumerate(INPUTS)}
     assert np.ptp(column["ckp"][prefix]) == pytest.approx(1.2)
     assert np.all(column["a1"][prefix] == 0) and np.all(column["a2"][prefix] == 0)
@@ -239,3 +240,20 @@ def test_replay_without_a_new_input_fails(tmp_path, monkeypatch, vector):
     del data[vector]
     with pytest.raises(MeasureError, match=re.escape(vector)):
         replay(tmp_path, monkeypatch, data)
+
+
+@pytest.mark.parametrize("ready", [0.0, 0.59])
+def test_replay_before_ready_fails(tmp_path, monkeypatch, ready):
+    with pytest.raises(MeasureError, match="READY"):
+        replay(tmp_path, monkeypatch, macro_data(), ready=ready)
+
+
+def test_script_reports_the_level_of_ready(tmp_path):
+    record = write_record(tmp_path / "record.txt", 1.2, stop=12e-9)
+    for level, high in (("VDD", True), ("VSS", False)):
+        done = subprocess.run([sys.executable, str(SCRIPT), str(record), str(write_load_netlist(tmp_path, ready=level)),
+                               str(tmp_path / "power.sp"), "--vddd", "1.2", "--header", str(write_header(tmp_path)),
+                               "--cells", str(CELLS)], capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        value = float(re.search(r"^ready_at_start = (\S+)$", done.stdout, re.M).group(1))
+        assert (value > 0.6) == high

@@ -6,7 +6,10 @@ and S2, whose phases step by 360°/256 (19.53 ps). One delay-locked line of curr
 differential stages gives sixteen taps 312.5 ps apart, shared by both branches. Each branch buffers
 the sixteen taps, selects taps k and k+1 with two transmission-gate multiplexers on the four MSBs,
 and interpolates between them with sixteen inverter slices on the four LSBs. A SystemVerilog block
-sequences wake-up and loads each branch's code once per output cycle.
+sequences wake-up and loads each branch's code once per output cycle, on the rising edge of the
+passed pulse. A step below zero reaches the selects at once and any other change on the pulse's
+falling edge, and arm passes the next edge of y only once a replica of the update path has caught
+up with the change.
 
 ```
  CKP,CKN ─► ckrx ─► dline: stage 0 + 8 × dstage + rbias ─P0..P15─┬─► branch 1 ─► S1
@@ -17,7 +20,8 @@ sequences wake-up and loads each branch's code once per output cycle.
 
  branch b:  P0..P15 ─► tapbuf (16) ─► tgmux16 A (tap k), tgmux16 B (tap k+1) ─► interp ─► y_b
             y_b ─► arm (hysteresis, one pulse a cycle, READY) ─► outdrv with TRIM_b ─► S_b
-            falling edge of the passed pulse ─► ctrl branch register ─► sel[3:0], therm[15:0]
+            rising edge of the passed pulse ─► ctrl branch register ─► sel[3:0], therm[15:0], upd
+            mux A edge samples taps P0, P4 ─► ctrl's R0/R1 choice
 ```
 
 ## Results
