@@ -79,10 +79,16 @@ cpa_s2 s2_pa vss 10f
 xdut vdda vddd vss ckp ckn en ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 s1 s2 ready ronphase
 
 * logic on kit-cell transistors, its own supply, inputs from the same pins
-xlogic ckp ckn en lk bk1 bk2 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 lpd lrst lacq lready ls1_0 ls1_1 ls1_2 ls1_3 lt1_0 lt1_1 lt1_2 lt1_3 lt1_4 lt1_5 lt1_6 lt1_7 lt1_8 lt1_9 lt1_10 lt1_11 lt1_12 lt1_13 lt1_14 lt1_15 lu1 ls2_0 ls2_1 ls2_2 ls2_3 lt2_0 lt2_1 lt2_2 lt2_3 lt2_4 lt2_5 lt2_6 lt2_7 lt2_8 lt2_9 lt2_10 lt2_11 lt2_12 lt2_13 lt2_14 lt2_15 lu2 vlogic vss ronphase_ctrl
+xlogic ckp ckn en lk bk1 bk2 la1 la2 lq0_1 lq4_1 lq0_2 lq4_2 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 lpd lrst lacq lready ls1_0 ls1_1 ls1_2 ls1_3 lt1_0 lt1_1 lt1_2 lt1_3 lt1_4 lt1_5 lt1_6 lt1_7 lt1_8 lt1_9 lt1_10 lt1_11 lt1_12 lt1_13 lt1_14 lt1_15 lu1 ls2_0 ls2_1 ls2_2 ls2_3 lt2_0 lt2_1 lt2_2 lt2_3 lt2_4 lt2_5 lt2_6 lt2_7 lt2_8 lt2_9 lt2_10 lt2_11 lt2_12 lt2_13 lt2_14 lt2_15 lu2 vlogic vss ronphase_ctrl
 rlk lk vss 1k
 rbk1 bk1 vss 1k
 rbk2 bk2 vss 1k
+rla1 la1 vss 1k
+rla2 la2 vss 1k
+rlq0_1 lq0_1 vss 1k
+rlq4_1 lq4_1 vss 1k
+rlq0_2 lq0_2 vss 1k
+rlq4_2 lq4_2 vss 1k
 
 .tran 20p 30n
 .meas tran idda avg i(vdda) from=10n to=30n

@@ -164,7 +164,8 @@ in ``signoff/pending``.
      - high
      - The ``dnl`` bench runs the line at a fixed vctl that it finds itself, with no loop to drift,
        and R17's fix removes the re-arm window.
-     - ``dnl`` at every corner (pending)
+     - ``dnl`` at every corner: +0.17 and -0.25 LSB at typical, +0.15 and -0.40 LSB at fast; no
+       figure at the slow corners (pending)
    * - R19
      - Tap buffers took 85 µW a branch and arm 48 µW, and the PA-driver inverter was counted in
        the macro's power.
@@ -214,7 +215,8 @@ in ``signoff/pending``.
      - high
      - ``skew`` and ``dnl`` run the line at a vctl that they find themselves and both branches,
        without ctrl. ``.ci/run`` prints its wall time and the run minutes that each bench prints.
-     - CI's printed core-minutes and the README's bench times
+     - CI's printed core-minutes and the README's bench times. The last CI run took 297
+       core-minutes, over the 240 allowed, which is pending
    * - R26
      - The jitter bench's lock search reported a lock point at slow_1p08V_85C where the line cannot
        reach T/2.

@@ -69,7 +69,9 @@ Spurious edge on 0x05 to 0x8C
 
 Interpolator gain error with fast edges
    With 60 ps input edges the step across a segment boundary was +1.3 to +2.3 LSB. The mux output
-   stage is deliberately weak (L = 0.4 um), so the edges that reach the interpolator are slow.
+   stage was made weak (L = 0.4 um), so the edges that reach the interpolator were slow. It was
+   later cut to 0.15/0.3 um at L = 0.13 um for the update path (see below), an edge of about
+   0.2 ns, and the ``dnl`` bench at typical reads +0.17 and -0.25 LSB with it.
 
 Kit delay cells too costly
    Four sg13g2_dlygate4sd3_1 cells in arm drew 34 uW. A starved inverter chain replaced them.
@@ -81,8 +83,10 @@ Symmetric delay re-armed at once
 Re-arm too early, then too late
    At 1.27 ns the hysteresis stage's 170 ps lag let arm see y low after y had risen (0x6D to 0x13,
    +60 LSB). At about 2.1 ns a cycle at a constant code was skipped (a 10 ns period) and 0x7F to
-   0x80 was 7.5 LSB off. The delay sits at about 1.6 ns, which works at typical only with a narrow
-   window. This is listed.
+   0x80 was 7.5 LSB off. At about 1.6 ns a new code whose edge fell inside the window waited a full
+   period, and the ``top`` run at typical counted 2 code faults. No fixed delay works, so arm now
+   decides on each rising edge of y from a replica of the update path that ``upd`` starts, and
+   ctrl loads by the sign of the step.
 
 Early first edge after a large negative step
    With the code loaded on the passed pulse's rising edge, a step of -116 or -128 LSB switched the
@@ -182,6 +186,19 @@ Start point from a lighter line
    miss the Miller charge of the switching tap buffers, and it was 20 to 30 mV low. The line alone
    now drives real tap buffers.
 
+Power replay before READY
+   A replay of ctrl with its wake-up prefix at a 1 ns clock had not reached READY when its window
+   opened, so the branch registers idled and ctrl read 0.44 mW instead of about 0.92 mW. The
+   sequencer needs about 16.5 prefix cycles, so the prefix now has 18 at 2 ns, and the replay fails
+   when READY is below half of VDDD as its window opens.
+
+Edges that move with the time step
+   On the line at a fixed vctl, with Gear integration and ``reltol=1e-3`` at a 50 ps step, DNL edges
+   wandered 3 to 5 ps from cycle to cycle and two identical branches disagreed by up to 0.5 LSB.
+   ``dnl`` runs its search and its run at a 20 ps step. The eight-stage delay at one vctl is about
+   15 ps longer at a 50 ps step than at 10 ps, so a vctl found at one step is off lock at another.
+   The macro runs still take their start vctl from a search at 50 ps and run at 20 ps.
+
 Open failures
 -------------
 
@@ -199,8 +216,8 @@ Branch skew at equal codes
    equal codes. Each branch's path has small devices in its multiplexer output stage (0.3/0.4 um),
    its slow interpolator node and its arm, and these have no mismatch budget of their own yet.
 
-Output periods longer than the minimal rotation
-   arm re-arms about 1.6 ns after upd, the time a new code takes through the multiplexer, the
-   interpolator and the hysteresis stage. A new code whose rising edge falls inside that window
-   waits a full period, so output periods reach 3T/2 plus about 1 ns, and at random codes an edge
-   can carry a code sampled more than two periods earlier.
+ctrl power doubled
+   Loading by the step's sign needs a captured code and two XOR parts in each branch register, so
+   ctrl grew from 61 to 97 flip-flops, 84 of them clocked every cycle, and its replay at typical
+   reads about 0.92 mW against the 0.40 mW budget. Clock gating of the two parts and R1 as latches
+   are not built.

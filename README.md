@@ -27,45 +27,51 @@ up with the change.
 ## Results
 
 Every figure below comes from the schematic (transistor-level SPICE of every analog block, with
-estimated wire loads, ctrl through d_cosim) in one `signoff run signoff/ronphase.toml` of
-`make test` on a clean clone. No block is drawn yet, so nothing here is from an extracted layout,
-and no model exists yet. Rows that are not met stand in `signoff/pending` with their reasons. The
-wake-up figures were taken by `benches/lock_post.py` from the waveforms of the first EN phase in that
-run, because signoff voided the run when its second phase failed (d_cosim can't run twice in one
-ngspice session); the bench now runs one phase.
+estimated wire loads, ctrl through d_cosim where the bench runs the whole macro) in the one
+`signoff run signoff/ronphase.toml` of `make test` that `.ci/run` made on a clean clone of this
+revision's circuits, except where a row says otherwise. No block is drawn yet, so nothing here is
+from an extracted layout, and no model exists yet. The verdict was SIGNOFF OPEN: `function_typical`
+is met, and every other row stands in `signoff/pending` with its reason.
 
 | row | limit | typical | slow 85 C | slow -40 C | fast -40 C | met |
 |---|---|---|---|---|---|---|
-| function_typical, code faults | 0 | 2 | | | | no |
-| function_corners, code faults | 0 | 2 | not locked | not locked | 20 | no |
-| power (mW) | 1.2 | 1.209 (analog 0.773, ctrl 0.436) | | | | no |
-| dnl_max (LSB) | 0.8 | 0.87 | no edge at code 144 | 28.5 | 2.18 | no |
-| dnl_min (LSB) | -0.8 | -0.97 | no edge at code 144 | -2.6 | -3.63 | no |
-| static_phase_error (ps) | 10 | 9.3 | 560 | operating point fails | 3.2 | no |
-| wakeup_time (ns) | 200 | 140 | no READY in 170 ns | operating point fails | 105 | no |
-| wakeup_phase (LSB) | 1 | 128 | no READY | operating point fails | 128 | no |
-| startup (ns) | 2.25 | 2.04 | 3.17 | operating point fails | 1.38 | no |
-| loop_stability (LSB) | 1 | 0.04 | 4.0 | operating point fails | 2.1 | no |
-| branch_skew (ps), mean ± 3σ of 19 samples | ±40 | 16 ± 132 | | | | no |
-| jitter (ps rms, stretch, estimate from .noise) | 2 | 4.49 | 3.77 | operating point fails | 4.49 | no |
-| pd_current (µA, stretch, at 85 C) | 1 | | | | 2.89 | no |
+| function_typical, code faults | 0 | 0 | | | | yes |
+| function_corners, code faults | 0 | 0 | line can't reach T/2 (3.035 ns at its fastest) | line can't reach T/2 (2.991 ns) | macro run stopped past 30 minutes | no |
+| power (mW) | 1.2 | 1.744 (analog 0.819, ctrl 0.926) | | | | no |
+| dnl_max (LSB) | 0.8 | 0.171 | line can't reach T/2 (3.021 ns) | line can't reach T/2 (2.976 ns) | 0.152 | no |
+| dnl_min (LSB) | -0.8 | -0.248 | as above | as above | -0.403 | no |
+| static_phase_error (ps) | 10 | 9.18 | 560 | operating point fails | operating point fails | no |
+| wakeup_time (ns) | 200 | 140.1 | no READY in 170 ns | operating point fails | operating point fails | no |
+| wakeup_phase (LSB) | 1 | 0.48 | no READY | operating point fails | operating point fails | no |
+| startup (ns) | 2.25 | 2.07 | 3.19 | operating point fails | operating point fails | no |
+| loop_stability (LSB) | 1 | 0.068 | 3.99 | operating point fails | operating point fails | no |
+| branch_skew (ps), mean ± 3σ | ±40 | -4.8 ± 107 over 17 of 20 samples (3 stopped in the line search) | | | | no |
+| jitter (ps rms, stretch, estimate from .noise) | 2 | 3.13 | line can't reach T/2 | line can't reach T/2 | no figure from the noise runs | no |
+| pd_current (µA, stretch, at 85 C) | 1 | | | | see below | no |
 
-The fast-corner DNL figures come from an earlier run of the same `dnl` bench on the same cells. The
-rows `trimmed_skew`, `evm`, `model_agreement`, the logic bench rows and the flow rows have no bench
-yet.
+The ``dnl`` and ``skew`` benches run the line at the vctl where its settled eight-stage delay is T/2
+within 1 ps, found by short runs of the line alone, and both branches with their codes from bench
+sources, without ctrl. The ``dnl`` figures are the worst of both branches over codes 128 to 144.
+``skew`` reads eight segments (codes 0x08 to 0xE8 in steps of 0x20) and gives each sample's worst.
+The ``top`` bench starts from near lock, holds the first code 15 cycles while the loop recovers from
+its start, then applies random codes every cycle with held codes, -180° and +90° to +179° steps
+and new taps rising just after the switch. Its worst edge at typical was 2.2 LSB from its code in a
+``signoff sim`` run of the same bench (4 LSB is the fault tolerance). The power-down bench failed in
+that CI run, because its own instance of ctrl still had the old ports; it was mended after the run
+and is not in this table.
 
-Bench run times, measured with eight benches running at once on an eight-core machine:
+Bench run times in that CI run, with eight runs at once on an eight-core machine:
 
 | bench | run time |
 |---|---|
-| lock | 15 minutes for one EN phase at typical, run alone (35 minutes for two phases with eight benches running) |
-| top | 21 minutes at typical, with ctrl's transistor run for power |
-| dnl | 15 to 25 minutes |
-| skew | 6 minutes a sample, 20 samples |
-| jitter | 3 to 8 minutes |
-| pdown | under 5 minutes |
+| lock | 19 minutes at typical, 14 at slow_1p08V_85C, 2 where the operating point fails |
+| top | 42 minutes at typical (1 for the line search, about 27 for the macro, 14 for ctrl's transistor replay), 32 at fast, 1 at the slow corners |
+| dnl | 9 to 11 minutes at typical and fast, 2 at the slow corners |
+| skew | 3.4 to 4.8 minutes a sample, 20 samples |
+| jitter | 2.4 minutes at typical, 4 at fast, 1 at the slow corners |
 
-The CI run took 64 minutes.
+`.ci/run` printed 297 simulation core-minutes (the spans of the run folders) against the 240 that
+the project allows, and a wall time of 62 minutes.
 
 ## Commands
 
