@@ -47,7 +47,7 @@ is met, and every other row stands in `signoff/pending` with its reason.
 | loop_stability (LSB) | 1 | 0.068 | 3.99 | operating point fails | operating point fails | no |
 | branch_skew (ps), mean ± 3σ | ±40 | -4.8 ± 107 over 17 of 20 samples (3 stopped in the line search) | | | | no |
 | jitter (ps rms, stretch, estimate from .noise) | 2 | 3.13 | line can't reach T/2 | line can't reach T/2 | no figure from the noise runs | no |
-| pd_current (µA, stretch, at 85 C) | 1 | | | | see below | no |
+| pd_current (µA, stretch, at 85 C) | 1 | | | | 4.41 (ctrl 3.24), from a later run of the bench alone | no |
 
 The ``dnl`` and ``skew`` benches run the line at the vctl where its settled eight-stage delay is T/2
 within 1 ps, found by short runs of the line alone, and both branches with their codes from bench
@@ -57,8 +57,8 @@ The ``top`` bench starts from near lock, holds the first code 15 cycles while th
 its start, then applies random codes every cycle with held codes, -180° and +90° to +179° steps
 and new taps rising just after the switch. Its worst edge at typical was 2.2 LSB from its code in a
 ``signoff sim`` run of the same bench (4 LSB is the fault tolerance). The power-down bench failed in
-that CI run, because its own instance of ctrl still had the old ports; it was mended after the run
-and is not in this table.
+that CI run, because its own instance of ctrl still had the old ports. It was mended after the run,
+and its figure comes from one `signoff sim` run of that bench alone (16 minutes).
 
 Bench run times in that CI run, with eight runs at once on an eight-core machine:
 
