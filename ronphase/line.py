@@ -62,20 +62,8 @@ def tapbuf_lines():
 
 
 def control_lines(name, vectors, tstop, step=STEP):
-    """One thread, only the vectors needed, and NAME.txt written once the transient ends."""
-    return [
-        ".save " + " ".join(vectors),
-        ".options klu",
-        f".tran {step} {tstop:.6g}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        "run",
-        f"wrdata {name}.txt {' '.join(vectors)}",
-        "rusage totiter traniter trantime",
-        "quit",
-        ".endc",
-    ]
+    """Only the vectors needed are saved; the transient and NAME.txt are the macro runs' own."""
+    return [".save " + " ".join(vectors), *macro.record(name, vectors, tstop, step)]
 
 
 def settled_delay(time, ref, chain, swing, after, cycles=MEASURE_CYCLES, period=PERIOD):

@@ -146,12 +146,13 @@ def include_lines(folder, vvp):
     return [f".include {ROOT / 'cells' / 'branch.sp'}", f".include {ROOT / 'cells' / 'ronphase.sp'}", f".include {cosim}"]
 
 
-def record(name, vectors, tstop, step="20p", start_from_ic=False):
-    """Control lines that run the transient (KLU, and with uic when the start is set by .ic) and write NAME.txt."""
+def record(name, vectors, tstop, step="20p"):
+    """Control lines that run the transient on one thread with KLU and write NAME.txt."""
     return [
         ".options klu",
-        f".tran {step} {tstop:.6g}" + (" uic" if start_from_ic else ""),
+        f".tran {step} {tstop:.6g}",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         "run",
         f"wrdata {name}.txt {' '.join(vectors)}",
