@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Core-minutes of simulation in signoff's run folders: each folder's span of file times, added up.
 
-Every run is one ngspice process on one thread, so the span of a run folder is one core's time.
+Every run is one ngspice process on one thread, so the span of a run folder is one core's time. Links are
+left out, because their targets (the ctrl simulation, say) were written before the run began.
 """
 
 import argparse
@@ -18,15 +19,18 @@ def run_folders(root):
     root = Path(root)
     if not root.is_dir():
         raise MinutesError(f"{root}: no such folder")
-    folders = [folder for folder in [root, *root.rglob("*")] if folder.is_dir()
-               and any(entry.is_file() for entry in folder.iterdir())]
+    folders = [folder for folder in [root, *root.rglob("*")] if folder.is_dir() and files(folder)]
     if not folders:
         raise MinutesError(f"{root}: no run folder")
     return folders
 
 
+def files(folder):
+    return [entry for entry in Path(folder).iterdir() if entry.is_file() and not entry.is_symlink()]
+
+
 def span_minutes(folder):
-    times = [entry.stat().st_mtime for entry in Path(folder).iterdir() if entry.is_file()]
+    times = [entry.lstat().st_mtime for entry in files(folder)]
     return (max(times) - min(times)) / 60
 
 

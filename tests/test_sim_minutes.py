@@ -32,6 +32,16 @@ def test_folder_given_twice_counts_once(tmp_path):
     assert total == pytest.approx(10.0)
 
 
+def test_links_are_left_out(tmp_path):
+    make_run(tmp_path / "spec" / "lock", 7200.0, 7200.0 + 12 * 60)
+    target = tmp_path / "ctrl.vvp"
+    target.write_text("vvp")
+    os.utime(target, (60.0, 60.0))
+    (tmp_path / "spec" / "lock" / "cosim").symlink_to(target)
+    total, _ = sim_minutes.core_minutes([tmp_path / "spec"])
+    assert total == pytest.approx(12.0)
+
+
 @pytest.mark.parametrize("setup", ["missing", "empty"])
 def test_nothing_to_count_fails(tmp_path, setup):
     if setup == "empty":
