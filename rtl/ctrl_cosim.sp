@@ -10,7 +10,8 @@
 
 * input bridges
 * thresholds sit at half of VDDD, and the delay stands for the first gate behind each pin
-* (sg13g2_nand2_1, 44 to 57 ps at 50 ps slew and 5 fF in the typical Liberty)
+* (sg13g2_nand2_1 at 50 ps slew and 5 fF). Delays here are typical; the macro runs of
+* ronphase/macro.py set both from the kit's Liberty at their corner
 aadc [
 + ckp ckn en lock bclk1 bclk2 a1 a2 q0_1 q4_1 q0_2
 + q4_2 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1
@@ -20,11 +21,11 @@ aadc [
 + d_q4_2 d_ph1_0 d_ph1_1 d_ph1_2 d_ph1_3 d_ph1_4 d_ph1_5 d_ph1_6 d_ph1_7 d_ph2_0 d_ph2_1
 + d_ph2_2 d_ph2_3 d_ph2_4 d_ph2_5 d_ph2_6 d_ph2_7
 + ] ctrl_adc
-.model ctrl_adc adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p
+.model ctrl_adc adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50.8p fall_delay=50.8p
 
 * logic
 * Icarus connects vector ports most significant bit first. The output delay is the
-* clock-to-Q of sg13g2_dfrbpq_1 (179 to 198 ps at 50 ps slew and 5 to 10 fF)
+* clock-to-Q of sg13g2_dfrbpq_1 into the output xor2, and that xor2 into 10 fF
 acosim [
 + d_ckp d_ckn d_en d_lock d_bclk1 d_bclk2 d_a1 d_a2 d_q0_1 d_q4_1 d_q0_2
 + d_q4_2 d_ph1_7 d_ph1_6 d_ph1_5 d_ph1_4 d_ph1_3 d_ph1_2 d_ph1_1 d_ph1_0 d_ph2_7 d_ph2_6
@@ -36,7 +37,7 @@ acosim [
 + d_th2_11 d_th2_10 d_th2_9 d_th2_8 d_th2_7 d_th2_6 d_th2_5 d_th2_4 d_th2_3 d_th2_2 d_th2_1
 + d_th2_0 d_upd2
 + ] null ctrl_logic
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ronphase_ctrl.vvp"] delay=190p
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ronphase_ctrl.vvp"] delay=308.0p
 
 * output bridges
 * each bridge drives the complement at ideal levels, and a kit inverter on VDDD makes the
