@@ -8,36 +8,45 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ronphase import macro, measure  # noqa: E402
 from ronphase.measure import PERIOD  # noqa: E402
 
-# the loop recovers from the start of a near-lock run with a time constant of about 30 ns, so the first
-# code is held this many cycles before the offset is taken
-SETTLE = 15
-CALIBRATION = 5
-RANDOM = 20
+# the first code is held while arm starts and the first edges pass
+SETTLE = 3
+CALIBRATION = 3
 TAIL = 2
 SEEDS = (11, 23)
 CALIBRATION_CODES = (0x00, 0x40)
-# the new tap rises this many LSB after the old pulse falls, so just after the switch
-NEAR_SWITCH = {2: 12, 6: 22, 10: 32}
-HELD = (4, 8, 12)
-# supply power is taken over the last random codes, where both branches change code every cycle
+# the steps after calibration, by kind; near_N puts the new tap's edge N LSB after the old pulse falls
+STEPS = ("random", "near_12", "late", "held", "random", "near_22", "late", "held",
+         "random", "near_32", "half", "random")
+RANDOM = len(STEPS)
+# supply power is taken over the last steps, where both branches change code every cycle
 POWER_CYCLES = 4
 
 
-def schedule(seed, first):
-    """Codes sampled on successive CKP edges: calibration, then random codes with near-switch pairs and held codes."""
+def next_code(kind, previous, generator):
+    """The code after the previous one for a kind of step: a step of -128, a late one (+64 to +127 LSB), a held
+    code, a negative step whose new tap rises just after the switch, or any other code."""
+    if kind == "held":
+        return previous
+    if kind == "half":
+        return (previous + 128) % 256
+    if kind == "late":
+        return (previous + int(generator.integers(64, 128))) % 256
+    if kind.startswith("near_"):
+        return (previous + 128 + int(kind[5:])) % 256
+    if kind != "random":
+        raise ValueError(f"no step kind {kind}")
+    code = previous
+    while code == previous:
+        code = int(generator.integers(256))
+    return code
+
+
+def schedule(seed, first, steps=STEPS):
+    """Codes sampled on successive CKP edges: the first code held through settling and calibration, then the steps."""
     generator = np.random.default_rng(seed)
     codes = [first] * (SETTLE + CALIBRATION)
-    for index in range(RANDOM):
-        previous = codes[-1]
-        if index in NEAR_SWITCH:
-            code = (previous + 128 + NEAR_SWITCH[index]) % 256
-        elif index in HELD:
-            code = previous
-        else:
-            code = int(generator.integers(256))
-            while code == previous:
-                code = int(generator.integers(256))
-        codes.append(code)
+    for kind in steps:
+        codes.append(next_code(kind, codes[-1], generator))
     return codes + [codes[-1]] * TAIL
 
 

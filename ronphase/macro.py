@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ronphase import measure
+from ronphase import liberty, measure
 from ronphase.measure import PERIOD, MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +16,7 @@ CLOCK_START = 1e-9
 NEAR_LOCK_CLOCK_START = 3e-9
 CLOCK_EDGE = 50e-12
 CODE_EDGE = 100e-12
+MACRO_RELTOL = "3e-3"
 TAPS = [f"p{index}" for index in range(16)]
 
 
@@ -101,16 +102,22 @@ def instance_line():
             f"s1 s2 ready ronphase")
 
 
-def cosim_text(folder, vvp):
-    """The ctrl_cosim wrapper with its simulation file linked into the run folder (ngspice lowers the case of sim_args)."""
+def cosim_text(folder, vvp, corner_name):
+    """The ctrl_cosim wrapper with its simulation file linked into the run folder (ngspice lowers the case of
+    sim_args) and its delays from the kit's Liberty at the corner."""
     text = (ROOT / "rtl" / "ctrl_cosim.sp").read_text()
     link = Path(folder) / "ctrl.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(Path(vvp).resolve())
-    replaced, count = re.subn(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./ctrl.vvp"', text)
-    if count != 1:
-        raise MeasureError("rtl/ctrl_cosim.sp: expected one sim_args")
-    return replaced
+    gate, output = liberty.ctrl_delays(corner_name)
+    edits = [(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./ctrl.vvp"'),
+             (r"rise_delay=\S+ fall_delay=\S+", f"rise_delay={gate * 1e12:.1f}p fall_delay={gate * 1e12:.1f}p"),
+             (r"(d_cosim .*) delay=\S+", rf"\1 delay={output * 1e12:.1f}p")]
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            raise MeasureError(f"rtl/ctrl_cosim.sp: expected one match of {pattern}")
+    return text
 
 
 def run(deck, folder, name, minutes=30):
@@ -140,9 +147,9 @@ def deck(corner, body, title):
     return "\n".join([title, f".include {corner.header}", f".include {corner.netlist}", f".include {KIT_CELLS}", *body, ".end", ""])
 
 
-def include_lines(folder, vvp):
-    cosim = Path(folder) / "ctrl_cosim.sp"
-    cosim.write_text(cosim_text(folder, vvp))
+def include_lines(corner, vvp):
+    cosim = Path(corner.folder) / "ctrl_cosim.sp"
+    cosim.write_text(cosim_text(corner.folder, vvp, corner.name))
     return [f".include {ROOT / 'cells' / 'branch.sp'}", f".include {ROOT / 'cells' / 'ronphase.sp'}", f".include {cosim}"]
 
 
@@ -208,7 +215,7 @@ def run_macro(corner, name, codes, extra_vectors=(), title="ronphase from near l
     changes[0] = 0.0
     stop = samples[-1] + PERIOD
     body = [
-        *include_lines(corner.folder, ROOT / "build" / "ctrl" / "ctrl_ready.vvp"),
+        *include_lines(corner, ROOT / "build" / "ctrl" / "ctrl_ready.vvp"),
         f"vdda vdda 0 {corner.vdd}", f"vddd vddd 0 {corner.vddd}", "vgnd vss 0 0",
         *clock_lines(corner.vdd, NEAR_LOCK_CLOCK_START),
         f"ven en_source 0 {corner.vddd}", "ren en_source en 1k",
@@ -217,12 +224,17 @@ def run_macro(corner, name, codes, extra_vectors=(), title="ronphase from near l
         *static_lines(corner.vddd),
         *load_lines(),
         instance_line(),
-        # The filter's inner plate (node 1 of cap_cmim) is set too. The pfd waits for its first fb edge, as
-        # after a reset, because the line's first edge from a settled operating point comes early.
-        f".ic v(xdut.vctl)={vctl:.5f} v(xdut.xpump.xcf.1)={vctl:.5f} v(xdut.xpfd.en)=0 v(xdut.xpfd.enb)={corner.vdd}",
+        # The filter's inner plate (node 1 of cap_cmim) is set too. The pfd starts with both outputs low and
+        # its ref input disabled, as after a reset, because the operating point with P8 high leaves dn set.
+        (f".ic v(xdut.vctl)={vctl:.5f} v(xdut.xpump.xcf.1)={vctl:.5f} v(xdut.xpfd.en)=0 v(xdut.xpfd.enb)={corner.vdd} "
+         f"v(xdut.xpfd.uy)={corner.vdd} v(xdut.xpfd.dy)={corner.vdd}"),
     ]
     vectors = ["v(s1)", "v(s2)", *extra_vectors]
-    body += record(name, vectors, stop)
+    # reltol 3e-3 took two thirds of the time of 1e-3 at typical and moved the output edges 5 to 20 ps,
+    # well inside the 4 LSB that a code fault needs, and the analog power by 3 %
+    body.append(f".options reltol={MACRO_RELTOL}")
+    # the step of the line search, so the start vctl is at lock for this run too
+    body += record(name, vectors, stop, line.STEP)
     run(deck(corner, body, title), corner.folder, name)
     return read(corner.folder, name, vectors), samples, stop
 
@@ -234,12 +246,22 @@ def ctrl_record_vectors():
             + [f"v(ph1_{bit})" for bit in range(8)] + [f"v(ph2_{bit})" for bit in range(8)])
 
 
-# the sequencer reaches READY about 16.5 prefix cycles after EN, so 18 leave one cycle to spare
-def ctrl_power(corner, data, start, stop, wake_period=2e-9, wake_cycles=18):
+def settle_cycles(rtl=ROOT / "rtl" / "ronphase_ctrl.sv"):
+    """The settle count of ctrl's wake-up sequencer, from its RTL."""
+    match = re.search(r"parameter\s+int\s+SETTLE_CYCLES\s*=\s*(\d+)", Path(rtl).read_text())
+    if not match:
+        raise MeasureError(f"{rtl}: no SETTLE_CYCLES parameter")
+    return int(match[1])
+
+
+# the sequencer reaches READY about 6.5 cycles plus its settle count after EN, so the prefix has 1.5 to spare
+def ctrl_power(corner, data, start, stop, wake_period=1.25e-9, wake_cycles=None):
     """ctrl's supply power (W) from its synthesised netlist on kit-cell transistors, replaying the macro's inputs.
 
     The netlist has no forced start, so the replay opens with a wake-up at a faster clock (EN and lock high)
     that brings it to READY, and then plays the macro's inputs from a quarter period before the window."""
+    if wake_cycles is None:
+        wake_cycles = settle_cycles() + 8
     names = ctrl_record_vectors()
     missing = [name for name in names if name not in data]
     if missing:
