@@ -124,7 +124,7 @@ module ronphase_branch #(
   logic [3:0] fine;
   logic [7:0] rise_part, fall_part;
   logic rise_toggle, fall_toggle;
-  logic load_clk;
+  logic load_clk, rise_enable, fall_enable, rise_clk, fall_clk;
 
   // copy choice
   // the mux A edge comes 0.5 ns or more before the load, so the taps that it samples are settled
@@ -146,24 +146,37 @@ module ronphase_branch #(
   assign code = rise_part ^ fall_part;
   assign step = next - code;
 
+  // clock gates
+  // each part is clocked only by the loads that change it. The enables are held by latches
+  // while their clock is active, so a gated clock never glitches.
+  always_latch
+    if (!load_clk) rise_enable = step[7];
+
+  always_latch
+    if (!ready)        fall_enable = 1'b0;
+    else if (load_clk) fall_enable = captured != code;
+
+  assign rise_clk = load_clk & rise_enable;
+  assign fall_clk = load_clk | ~fall_enable;
+
   always_ff @(posedge load_clk or negedge ready)
+    if (!ready) captured <= '0;
+    else        captured <= next;
+
+  always_ff @(posedge rise_clk or negedge ready)
     if (!ready) begin
-      captured    <= '0;
       rise_part   <= '0;
       rise_toggle <= 1'b0;
     end else begin
-      captured <= next;
-      if (step[7]) begin
-        rise_part   <= next ^ fall_part;
-        rise_toggle <= ~rise_toggle;
-      end
+      rise_part   <= next ^ fall_part;
+      rise_toggle <= ~rise_toggle;
     end
 
-  always_ff @(negedge load_clk or negedge ready)
+  always_ff @(negedge fall_clk or negedge ready)
     if (!ready) begin
       fall_part   <= '0;
       fall_toggle <= 1'b0;
-    end else if (captured != code) begin
+    end else begin
       fall_part   <= captured ^ rise_part;
       fall_toggle <= ~fall_toggle;
     end

@@ -20,7 +20,8 @@ INPUTS = (["ckp", "ckn", "en", "lock", "bclk1", "bclk2", "a1", "a2", "q0_1", "q4
 EDGE = 20e-12
 RUNT = 30e-12
 RESET = 200e-12
-STEP = "20p"
+# 50 ps read 0.935 mW where 20 ps read 0.926 mW on the same record, in two thirds of the time
+STEP = "50p"
 
 
 class ReplayError(Exception):

@@ -217,10 +217,11 @@ def test_replay_record_holds_the_new_inputs(tmp_path, monkeypatch):
 
     # wake-up prefix, then the window from a quarter period before the start
     start = float(calls[0][calls[0].index("--start") + 1]) * 1e-9
-    shift = 18 * 2e-9 - (20e-9 - PERIOD / 4)
+    wake = (macro.settle_cycles() + 8) * 1.25e-9
+    shift = wake - (20e-9 - PERIOD / 4)
     assert start == pytest.approx(20e-9 + shift, abs=1e-13)
     time = record[:, 0]
-    prefix = time < 18 * 2e-9 - 1e-12
+    prefix = time < wake - 1e-12
     column = {name: record[:, 2 * index + 1] for index, name in enumerate(INPUTS)}
     assert np.ptp(column["ckp"][prefix]) == pytest.approx(1.2)
     assert np.all(column["a1"][prefix] == 0) and np.all(column["a2"][prefix] == 0)
@@ -257,3 +258,12 @@ def test_script_reports_the_level_of_ready(tmp_path):
         assert done.returncode == 0, done.stderr
         value = float(re.search(r"^ready_at_start = (\S+)$", done.stdout, re.M).group(1))
         assert (value > 0.6) == high
+
+
+def test_settle_cycles_from_the_rtl(tmp_path):
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("module m #(\n  parameter int SETTLE_CYCLES = 13,\n  parameter int OTHER = 2\n) ();\nendmodule\n")
+    assert macro.settle_cycles(rtl) == 13
+    rtl.write_text("module m #(parameter int OTHER = 2) ();\nendmodule\n")
+    with pytest.raises(MeasureError):
+        macro.settle_cycles(rtl)
