@@ -7,11 +7,10 @@ from ronphase import line, macro, measure  # noqa: E402
 from ronphase.measure import PERIOD  # noqa: E402
 
 FINE = 8
-# every other segment, so each tap buffer is read once through one of the two muxes; one segment a cycle,
-# falling, because a falling step brings the next edge sooner than a rising one
-SEGMENTS = list(reversed(range(0, 16, 2)))
+# every segment once, one a cycle, falling, because a falling step brings the next edge sooner than a rising one
+SEGMENTS = list(reversed(range(16)))
 CODES = [16 * segment + FINE for segment in SEGMENTS]
-# a step of two segments leaves the new code 1.4 ns before its tap edge when it changes 3 ns after the
+# a step of one segment leaves the new code 1.7 ns before its tap edge when it changes 3 ns after the
 # last one, while that code's pulse is still high
 CHANGE_AFTER = 3e-9
 
