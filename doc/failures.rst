@@ -119,10 +119,14 @@ Taps loaded unequally by the copy choice
 Near-lock start kicks the loop
    In a ``top`` run at typical the loop filter fell by 24 mV within the first cycles after the
    start from near lock and recovered with a time constant of about 30 ns, so the outputs drifted
-   about 6 LSB against CKP while the codes were measured (17 code faults, none when the phases were
-   taken against the line's own P0). The run starts the pfd with its ref input disabled, as after
-   a reset, so the first dn pulse lasts until ref's next edge, about 1 ns of pump current. The
-   first code is now held for 15 cycles before the offset is taken.
+   about 6 LSB against CKP while the codes were measured (17 code faults). A run of the line with
+   the pfd and the pump from the same start showed two causes. The operating point, taken with P8
+   high, left the pfd's dn output set, and the ref enable was set by that dn only after ref's first
+   edge had passed, so dn stayed on for 5.2 ns and vctl fell from 0.728 to 0.611 V. The ref enable
+   is now set while P8 is low after a reset, so ref and P8 are both enabled before their next
+   rising edges, and the near-lock runs start the pfd with both outputs low. The same run then held
+   vctl within 0.5 mV of its start. ``top`` had held its first code 15 cycles to ride out the kick,
+   and holds it 3 cycles now.
 
 Branch registers unknown in Icarus
    With EN low from time zero, Icarus saw no falling edge of EN, so the branch registers, which are
@@ -199,6 +203,18 @@ Edges that move with the time step
    15 ps longer at a 50 ps step than at 10 ps, so a vctl found at one step is off lock at another.
    The macro runs still take their start vctl from a search at 50 ps and run at 20 ps.
 
+Core-minutes counted through links
+   The first count of CI's simulation time followed the link to ctrl's simulation file in each
+   run folder, so a folder's span began when ctrl was compiled. The power-down bench, which runs
+   for seconds, counted 19 minutes, and the whole run 297 core-minutes where its own files span
+   220. Links are left out of the count now.
+
+ctrl's output delay without its output gate
+   The d_cosim wrapper gave ctrl's outputs the clock-to-Q of one flip-flop (190 ps) at every
+   corner. The applied code leaves ctrl through an xor2 after the flip-flops, and the kit's
+   Liberty gives 308 ps for both at typical, 467 ps at slow and 211 ps at fast. The macro runs now
+   take both delays from the Liberty at their corner.
+
 Open failures
 -------------
 
@@ -219,5 +235,8 @@ Branch skew at equal codes
 ctrl power doubled
    Loading by the step's sign needs a captured code and two XOR parts in each branch register, so
    ctrl grew from 61 to 97 flip-flops, 84 of them clocked every cycle, and its replay at typical
-   reads about 0.92 mW against the 0.40 mW budget. Clock gating of the two parts and R1 as latches
-   are not built.
+   reads about 0.92 mW against the 0.40 mW budget. Each part is now clocked only by the loads that
+   change it, through a latch-held enable, which read 0.887 mW against 0.935 mW in a replay of the
+   same recorded inputs at typical (both at a 50 ps step). R1 as latches was left out, because R0
+   changes on the edge that would close them, and the remaining flip-flops of R0, R1 and the
+   captured codes are still clocked every cycle.
