@@ -224,10 +224,11 @@ def run_macro(corner, name, codes, extra_vectors=(), title="ronphase from near l
         *static_lines(corner.vddd),
         *load_lines(),
         instance_line(),
-        # The filter's inner plate (node 1 of cap_cmim) is set too. The pfd starts with both outputs low and
-        # its ref input disabled, as after a reset, because the operating point with P8 high leaves dn set.
+        # The filter's inner plate (node 1 of cap_cmim) is set too. The pfd starts with both outputs low, its
+        # first stages discharged and its ref input disabled, as after a reset, because the operating point
+        # with P8 high leaves dn set.
         (f".ic v(xdut.vctl)={vctl:.5f} v(xdut.xpump.xcf.1)={vctl:.5f} v(xdut.xpfd.en)=0 v(xdut.xpfd.enb)={corner.vdd} "
-         f"v(xdut.xpfd.uy)={corner.vdd} v(xdut.xpfd.dy)={corner.vdd}"),
+         f"v(xdut.xpfd.uy)={corner.vdd} v(xdut.xpfd.dy)={corner.vdd} v(xdut.xpfd.ux)=0 v(xdut.xpfd.dx)=0"),
     ]
     vectors = ["v(s1)", "v(s2)", *extra_vectors]
     # reltol 3e-3 took two thirds of the time of 1e-3 at typical and moved the output edges 5 to 20 ps,
