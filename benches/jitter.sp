@@ -1,5 +1,7 @@
 ronphase branch output jitter, estimated from .noise
 .include $ROOT/cells/branch.sp
+* the drawn line is one flat netlist, so the lone stage below comes from the schematic
+.include $ROOT/cells/dstage.sp
 
 * supplies
 vdda vdda 0 {vdd}
@@ -16,7 +18,7 @@ rckn ckn_source ckn 50
 
 * line with its loads at the lock vctl, loop held open
 xrx ckp ckn pd ck ckb vdda 0 ckrx
-xdl ck ckb vctl pd ref p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda 0 dline
+xdl ck ckb vctl pd ref p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 xdl.vbn xdl.vbp vdda 0 dline
 xpf ref p8 rst up upb dn dnb vdda 0 pfd
 xld ref p8 rst lock vdda 0 lockdet
 

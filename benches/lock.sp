@@ -6,8 +6,10 @@ ronphase wake-up and lock
 .param en_at=6.1n
 
 * supplies and clocks
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* supplies ramp up from zero, because with ctrl's outputs low at t = 0 nothing holds the loop filter and
+* the operating point of the powered macro fails at slow_1p08V_m40C and fast_1p32V_m40C
+vdda vdda 0 pwl(0 0 0.5n {vdd})
+vddd vddd 0 pwl(0 0 0.5n {vddd})
 vgnd vss 0 0
 vckp ckp_source 0 pulse(0 {vdd} 9.75e-10 5e-11 5e-11 2.45e-09 5e-09)
 vckn ckn_source 0 pulse(0 {vdd} 3.475e-09 5e-11 5e-11 2.45e-09 5e-09)
@@ -80,8 +82,9 @@ xdut vdda vddd vss ckp ckn en ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph
 
 
 .options klu
-.tran 20p 170n
+.tran 20p 190n
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

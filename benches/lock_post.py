@@ -6,11 +6,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ronphase import measure  # noqa: E402
+from ronphase.line import trend  # noqa: E402
 from ronphase.macro import CLOCK_START  # noqa: E402
 from ronphase.measure import LSB, PERIOD  # noqa: E402
 
 VECTORS = ["v(en)", "v(xdut.lf_rst)", "v(xdut.xline.s0p)", "v(xdut.p8)", "v(ready)", "v(s1)", "v(s2)", "v(xdut.vctl)"]
 SETTLED = 4
+# the static error counts only once the line moves by less than this over the last cycles
+DRIFT = 0.05 * LSB
+DRIFT_CYCLES = 6
 
 
 def figures(path, vdd, vddd):
@@ -31,7 +35,10 @@ def figures(path, vdd, vddd):
         if early.size:
             found["start_delay_ns"] = early.max() * 1e9
     final = delays[-SETTLED:].mean()
-    found["static_error_ps"] = abs(final - PERIOD / 2) * 1e12
+    drift = trend(delays[-DRIFT_CYCLES:])
+    found["drift_lsb"] = abs(drift) / LSB
+    if abs(drift) <= DRIFT:
+        found["static_error_ps"] = abs(final - PERIOD / 2) * 1e12
     if released.size:
         found["overshoot_lsb"] = measure.overshoot(delays[times > released[0]], final) / LSB
 

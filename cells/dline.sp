@@ -1,4 +1,4 @@
-.subckt dline ck ckb vctl pd ref p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda vss
+.subckt dline ck ckb vctl pd ref p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vbn vbp vdda vss
 
 xbias vctl pd vbn vbp vdda vss rbias
 
@@ -15,10 +15,10 @@ xs7 p6 p14 p7 p15 vbn vbp vdda vss dstage
 xs8 p7 p15 p8 p0 vbn vbp vdda vss dstage
 
 * dummy gates for equal tap loads
-xdn_s0p vss s0p vss vss sg13_lv_nmos w=1.3u l=0.13u ad=0.442p as=0.442p pd=3.28u ps=3.28u $ two tapbuf inputs, pfd and lockdet inputs
-xdp_s0p vdda s0p vdda vdda sg13_lv_pmos w=2.6u l=0.13u ad=0.884p as=0.884p pd=5.88u ps=5.88u
-xdn_ref vss ref vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two tapbuf inputs
-xdp_ref vdda ref vdda vdda sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdn_s0p vss s0p vss vss sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u $ two tapbuf inputs, pfd and lockdet inputs
+xdp_s0p vdda s0p vdda vdda sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xdn_ref vss ref vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ two tapbuf inputs
+xdp_ref vdda ref vdda vdda sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
 xdn_p0 vss p0 vss vss sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u $ next stage input, pfd and lockdet inputs
 xdp_p0 vdda p0 vdda vdda sg13_lv_pmos w=1.8u l=0.13u ad=0.612p as=0.612p pd=4.28u ps=4.28u
 xdn_p1 vss p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ pfd and lockdet inputs
@@ -73,29 +73,4 @@ xoff_p12 p12 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98
 xoff_p13 p13 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xoff_p14 p14 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xoff_p15 p15 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-
-* wire
-cw_m0p m0p vss 3f
-cw_m0n m0n vss 3f
-cw_s0p s0p vss 3f
-cw_ref ref vss 3f
-cw_p0 p0 vss 3f
-cw_p1 p1 vss 3f
-cw_p2 p2 vss 3f
-cw_p3 p3 vss 3f
-cw_p4 p4 vss 3f
-cw_p5 p5 vss 3f
-cw_p6 p6 vss 3f
-cw_p7 p7 vss 3f
-cw_p8 p8 vss 3f
-cw_p9 p9 vss 3f
-cw_p10 p10 vss 3f
-cw_p11 p11 vss 3f
-cw_p12 p12 vss 3f
-cw_p13 p13 vss 3f
-cw_p14 p14 vss 3f
-cw_p15 p15 vss 3f
-cw_vctl vctl vss 5f
-cw_vbn vbn vss 10f
-cw_vbp vbp vss 10f
 .ends dline

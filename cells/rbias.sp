@@ -5,16 +5,31 @@ xpdi_p pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 xpdi_n pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * vctl to head bias
-xnc vbp vctl nr vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copied in cpump
-xrc nr ns vss rhigh w=0.5u l=2.2u $ about 6k, keeps the current rising up to the rail
+xnc vbp vctl nr vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ copied in cpump; wide, so the resistor sets most of the slope
+xrc nr ns vss rhigh w=0.5u l=4.4u $ about 12k
 xnsw ns pdb vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ wide so it adds little drop
-xpd vbp vbp vdda vdda sg13_lv_pmos w=0.45u l=0.2u ad=0.153p as=0.153p pd=1.58u ps=1.58u $ a sixth of a head
+xpd vbp vbp vdda vdda sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u $ a ninth of a head
 xpoff vbp pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * head bias to tail bias
-xpm vbn vbp vdda vdda sg13_lv_pmos w=0.9u l=0.2u ad=0.306p as=0.306p pd=2.48u ps=2.48u $ twice the reference, so vbn settles within a cycle
-xnd vbn vbn vss vss sg13_lv_nmos w=0.53u l=0.2u ad=0.18p as=0.18p pd=1.74u ps=1.74u $ a third of a tail
+xpm vbn vbp vdda vdda sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u $ twice the reference, so vbn settles within a cycle
+xnd vbn vbn vss vss sg13_lv_nmos w=0.53u l=0.2u ad=0.18p as=0.18p pd=1.74u ps=1.74u $ a tail is 4.5x, so with xpm at twice the reference the tails carry 9x
 xnoff vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* knee near the top of vctl
+* a ratioed inverter trips 0.13 to 0.29 V below VDDA, well above the lock range at every corner, and then
+* takes vbp and vbn to the rails, so the line reaches its shortest delay from the reset level of vctl
+xkn topb vctl vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ ratio to the load sets the trip point
+xkp topb vss kl vdda sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ load
+xkpd kl pd vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ off in power-down
+xbst1p bm topb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xbst1q boost pd bm vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xbst1n boost topb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbst1r boost pd vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbst2p boostb boost vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xbst2n boostb boost vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbp vbp boost vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ overrides the vbp diode
+xbn vbn boostb vdda vdda sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ overrides the vbn diode
 
 * start-up
 xst1 vdda vbp st1 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ lifts vbn while vbp is still near the rail

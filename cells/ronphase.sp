@@ -2,7 +2,7 @@
 
 * delay-locked line
 xrx ckp ckn pd ck ckb vdda vss ckrx
-xline ck ckb vctl pd ref p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda vss dline
+xline ck ckb vctl pd ref p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vbn vbp vdda vss dline
 xpfd ref p8 lf_rst up upb dn dnb vdda vss pfd
 xpump up upb dn dnb acq lf_rst pd vctl vdda vss cpump
 xlock ref p8 lf_rst lock vdda vss lockdet

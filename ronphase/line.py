@@ -2,6 +2,8 @@ import math
 import time
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 from ronphase import macro, measure
 from ronphase.measure import PERIOD, MeasureError
@@ -29,6 +31,23 @@ FINE_STEP = "20p"
 # CKP starts high, so the operating point has a defined state on every stage
 CLOCK_START = macro.NEAR_LOCK_CLOCK_START
 LINE_VECTORS = ["v(ref)", "v(xline.s0p)", "v(p4)", "v(p8)"]
+# the tuning curve rises through these vctl levels to the reset rail, because the bias settles faster
+# towards more current; the first level is held longer, as the line's first edges after the operating
+# point come early
+SWEEP_LEVELS = (0.38, 0.44, 0.5, 0.56, 0.63, 0.72)
+SWEEP_FIRST_HOLD = 6.5
+SWEEP_HOLD = 5.6
+SWEEP_SETTLE = 2.8
+SWEEP_CYCLES = 2
+# settled delays of a sweep level next to the lock point must agree this well
+SWEEP_SPREAD = 3e-12
+# a step of 0.5 V in 100 ps into the bias stopped a 20 ps run on 'timestep too small'
+SWEEP_RAMP = 500e-12
+# lock points of the line bench on the drawn line at each corner; a mismatch sample moves its own by a few mV
+LOCK_HINTS = {"typ_1p20V_27C": 0.499, "slow_1p08V_85C": 0.777, "slow_1p08V_m40C": 0.828, "fast_1p32V_m40C": 0.461}
+HINT_SPAN = 0.06
+# the pump's slope is read after its switches have settled, and before vctl moves by more than 10 mV
+PUMP_WINDOW = (0.3e-9, 1.3e-9)
 
 
 def line_lines(corner, vctl, clock_start=CLOCK_START):
@@ -43,9 +62,11 @@ def line_lines(corner, vctl, clock_start=CLOCK_START):
         *macro.clock_lines(corner.vdd, clock_start),
         "vpd pd 0 0",
         f"vrst lf_rst 0 {corner.vdd}",
-        f"vvctl vctl 0 {vctl:.6f}",
+        f"vvctl vctl_source 0 {vctl:.6f}",
+        # the bias trip point switches fast, and an ideal source straight on vctl stopped runs on 'timestep too small'
+        "rvctl vctl_source vctl 1k",
         "xrx ckp ckn pd ck ckb vdda vss ckrx",
-        f"xline ck ckb vctl pd ref {taps} vdda vss dline",
+        f"xline ck ckb vctl pd ref {taps} vbn vbp vdda vss dline",
         "xpfd ref p8 lf_rst up upb dn dnb vdda vss pfd",
         "xlock ref p8 lf_rst lock vdda vss lockdet",
         *[f"cgw_{tap} {tap} vss 6f" for tap in macro.TAPS],
@@ -180,27 +201,181 @@ def line_delay(data, vdd, after=CLOCK_START + SETTLE_CYCLES * PERIOD, cycles=MEA
     return settled_delay(data["time"], data["v(ref)"], [data[name] for name in LINE_VECTORS[1:]], vdd, after, cycles)
 
 
+def sweep_source(levels, first_hold=SWEEP_FIRST_HOLD, hold=SWEEP_HOLD, clock_start=CLOCK_START, period=PERIOD):
+    """vctl held at each level in turn, the first one from the operating point on.
+
+    Returns the source line and each level's window (start, end): a level starts once vctl has reached it
+    and ends where vctl starts to move to the next one."""
+    if len(levels) == 0:
+        raise MeasureError("sweep_source: no levels")
+    points, windows = [(0.0, levels[0])], []
+    start = 0.0
+    end = clock_start + first_hold * period
+    for index, level in enumerate(levels):
+        windows.append((start, end))
+        if index + 1 < len(levels):
+            points += [(end, level), (end + SWEEP_RAMP, levels[index + 1])]
+            start, end = end + SWEEP_RAMP, end + SWEEP_RAMP + hold * period
+    text = " ".join(f"{time:.6g} {volts:.6f}" for time, volts in points)
+    return f"vvctl vctl_source 0 pwl({text})", windows
+
+
+def sweep_line(corner, levels, name, step=STEP):
+    """One run of the line with its tap loads while vctl steps through the levels; returns (data, windows)."""
+    source, windows = sweep_source(levels)
+    body = [*line_lines(corner, levels[0]), *tapbuf_lines()]
+    fixed = [index for index, text in enumerate(body) if text.startswith("vvctl ")]
+    if len(fixed) != 1:
+        raise MeasureError("sweep_line: the line's deck must hold one vctl source")
+    body[fixed[0]] = source
+    vectors = [*LINE_VECTORS, "v(p0)"]
+    stop = windows[-1][1]
+    body += control_lines(name, vectors, stop, step)
+    macro.run(macro.deck(corner, body, "line over a vctl sweep"), corner.folder, name, minutes=10)
+    return macro.read(corner.folder, name, vectors), windows
+
+
+def window_delays(data, vdd, windows, settle=SWEEP_SETTLE, cycles=SWEEP_CYCLES, period=PERIOD):
+    """Settled eight-stage delay, spread of its cycles and P0's rising phase in each window of a sweep.
+
+    Only edges within a window count, the first `settle` periods of it left out. A line that carries no
+    edge to P8 in a window gives an infinite delay there."""
+    rows = []
+    for start, end in windows:
+        inside = data["time"] < end
+        time = data["time"][inside]
+        after = start + settle * period
+        chain = [data[name][inside] for name in LINE_VECTORS[1:]]
+        if measure.edges(time[time > after], chain[-1][time > after], vdd).size == 0:
+            rows.append((math.inf, 0.0, math.nan))
+            continue
+        delay, delays = settled_delay(time, data["v(ref)"][inside], chain, vdd, after, cycles)
+        if not math.isfinite(delay):
+            rows.append((math.inf, 0.0, math.nan))
+            continue
+        phase = rising_phase(time, data["v(p0)"][inside], vdd, after)
+        rows.append((delay, float(np.ptp(delays)), phase))
+    return rows
+
+
+def tuning(levels, rows, goal=HALF_PERIOD, period=PERIOD, spread=SWEEP_SPREAD):
+    """Lock point of a tuning curve: (vctl at the goal, Kdl in periods per volt, P0's phase there).
+
+    The delay must fall as vctl rises. The curve is interpolated monotonically through the finite points,
+    in the line's speed (1/delay), which is close to linear in vctl. Raises when the goal is outside the
+    delays of the sweep, or when a point next to it is not settled."""
+    levels = np.asarray(levels, float)
+    if levels.size != len(rows) or levels.size < 3:
+        raise MeasureError("tuning: the levels and the measured points differ in number, or are fewer than three")
+    delays = np.array([row[0] for row in rows], float)
+    if np.any(np.isnan(delays)) or np.any(delays <= 0):
+        raise MeasureError("tuning: a delay that is not a positive number")
+    order = np.argsort(levels)
+    levels, delays = levels[order], delays[order]
+    spreads = np.array([row[1] for row in rows], float)[order]
+    phases = np.array([row[2] for row in rows], float)[order]
+    finite = np.isfinite(delays)
+    if np.any(np.diff(delays[finite]) >= 0):
+        raise MeasureError("tuning: the delay does not fall as vctl rises: "
+                           + ", ".join(f"{level:.3f} V {delay * 1e9:.4f} ns" for level, delay in zip(levels, delays)))
+    if delays[-1] > goal:
+        raise MeasureError(f"the line's shortest delay is {delays[-1] * 1e9:.4f} ns at vctl {levels[-1]:.3f} V, "
+                           f"so it can't reach {goal * 1e9:.3f} ns")
+    if delays[0] < goal:
+        raise MeasureError(f"the line's longest delay is {delays[0] * 1e9:.4f} ns at vctl {levels[0]:.3f} V, "
+                           f"so it can't reach {goal * 1e9:.3f} ns")
+    levels, delays, spreads, phases = levels[finite], delays[finite], spreads[finite], phases[finite]
+    above = int(np.argmax(delays <= goal))
+    if above == 0:
+        raise MeasureError(f"tuning: no finite delay above {goal * 1e9:.3f} ns to bracket the lock point")
+    for index in (above - 1, above):
+        if spreads[index] > spread:
+            raise MeasureError(f"the line at vctl {levels[index]:.4f} V is not settled: its cycles spread by "
+                               f"{spreads[index] * 1e12:.2f} ps")
+    speed = PchipInterpolator(levels, 1 / delays)
+    vctl = float(brentq(lambda level: speed(level) - 1 / goal, levels[above - 1], levels[above]))
+    kdl = float(speed(vctl, 1)) * goal ** 2 / period
+    angle = np.unwrap(phases / period * 2 * math.pi)
+    phase = float(PchipInterpolator(levels, angle)(vctl)) / (2 * math.pi) * period % period
+    return vctl, kdl, phase
+
+
+def sweep_levels(vdd, levels=SWEEP_LEVELS):
+    """The sweep's vctl levels below the supply, then the reset rail."""
+    return [level for level in levels if level < vdd - 0.05] + [vdd]
+
+
+def line_curve(corner, step=STEP, name="sweep", levels=None):
+    """The tuning curve of the line at this corner: (levels, rows of window_delays, run seconds)."""
+    started = time.time()
+    levels = sweep_levels(corner.vdd) if levels is None else list(levels)
+    data, windows = sweep_line(corner, levels, name, step)
+    return levels, window_delays(data, corner.vdd, windows), time.time() - started
+
+
+def pump_slope(corner, vctl, name, up, acq):
+    """Slope (V/s) of vctl from the pump alone, started at vctl, with up or down held on; rises for up."""
+    vdd = corner.vdd
+    body = [
+        f"vdda vdda 0 {vdd}", "vgnd vss 0 0", "vpd pd 0 0", "vrst rst 0 0",
+        f"vup up 0 {vdd if up else 0}", f"vupb upb 0 {0 if up else vdd}",
+        f"vdn dn 0 {0 if up else vdd}", f"vdnb dnb 0 {vdd if up else 0}",
+        f"vacq acq 0 {vdd if acq else 0}",
+        "xpump up upb dn dnb acq rst pd vctl vdda vss cpump",
+        f".ic v(vctl)={vctl:.5f}",
+        ".save v(vctl)",
+        *macro.record(name, ["v(vctl)"], PUMP_WINDOW[1], "10p"),
+    ]
+    macro.run(macro.deck(corner, body, "pump into the loop filter"), corner.folder, name, minutes=2)
+    data = macro.read(corner.folder, name, ["v(vctl)"])
+    return pump_rate(data["time"], data["v(vctl)"])
+
+
+def pump_rate(time, vctl, window=PUMP_WINDOW):
+    """Least-squares slope of vctl over the window, in V/s."""
+    inside = (time >= window[0]) & (time <= window[1])
+    if inside.sum() < 3 or not np.all(np.isfinite(vctl[inside])):
+        raise MeasureError("pump_rate: fewer than three finite samples in the window")
+    return float(np.polyfit(time[inside], vctl[inside], 1)[0])
+
+
+def loop_gains(kdl, rates, period=PERIOD):
+    """Loop gain per cycle, Kdl times the change of vctl that a whole period of pump current makes.
+
+    rates are the slopes of vctl with up and with down on (V/s, down negative). Returns (mean gain, mismatch of
+    the up and down currents as a share of their mean)."""
+    rise, fall = rates
+    if not (kdl > 0 and rise > 0 and fall < 0) or not all(map(math.isfinite, (kdl, rise, fall))):
+        raise MeasureError(f"loop_gains: Kdl {kdl} and the rates {rise}, {fall} V/s must be positive, positive and negative")
+    mean = (rise - fall) / 2
+    return kdl * mean * period, (rise + fall) / mean
+
+
 def lock_vctl(corner, step=STEP, log=print):
     """The line at lock for this corner and sample: (vctl, P0's rising phase against CKP).
 
-    vctl is where the settled eight-stage delay is T/2 within 1 ps; raises when the line can't reach it.
-    The step must be the one of the run that uses vctl, because the delay that a run gives depends on it."""
-    started = time.time()
-    found = {}
-
-    def delay_at(vctl):
-        found[vctl] = measure_line(corner, vctl, f"line{len(found)}", step)
-        return found[vctl][0]
-
-    vctl, delay, points = find_vctl(delay_at, 0.0, corner.vdd)
-    _, spread, tap_phase = found[vctl]
-    if spread > SPREAD:
-        raise MeasureError(f"the line at vctl {vctl:.4f} V is not settled: its cycles spread by {spread * 1e12:.2f} ps")
+    vctl is where the tuning curve of one sweep run crosses T/2; raises when the line can't reach it. The
+    sweep first takes three levels around the corner's lock point in LOCK_HINTS, and the whole curve when
+    the lock point is not between them. The step must be the one of the run that uses vctl, because the
+    delay that a run gives depends on it."""
+    hint = LOCK_HINTS.get(getattr(corner, "name", ""))
+    found = None
+    seconds = 0.0
+    if hint is not None:
+        levels, rows, seconds = line_curve(corner, step, levels=[hint - HINT_SPAN, hint, hint + HINT_SPAN])
+        try:
+            found = tuning(levels, rows)
+        except MeasureError as error:
+            log(f"# lock search: {error}; sweeping the whole curve")
+    if found is None:
+        levels, rows, more = line_curve(corner, step)
+        seconds += more
+        found = tuning(levels, rows)
+    vctl, kdl, tap_phase = found
     log(f"line_vctl = {vctl:.5f}")
-    log(f"line_delay_ns = {delay * 1e9:.5f}")
+    log(f"line_kdl_per_v = {kdl:.4f}")
     log(f"tap_phase_ns = {tap_phase * 1e9:.4f}")
-    log(f"line_runs = {len(points)}")
-    log(f"line_minutes = {(time.time() - started) / 60:.2f}")
+    log(f"line_minutes = {seconds / 60:.2f}")
     return vctl, tap_phase
 
 

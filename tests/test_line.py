@@ -225,7 +225,7 @@ def test_line_deck_puts_the_line_first():
     lines = line.line_lines(corner, 0.7)
     instances = [text.split()[0] for text in lines if text.startswith("x")]
     assert instances == ["xrx", "xline", "xpfd", "xlock"]
-    assert "vvctl vctl 0 0.700000" in lines
+    assert "vvctl vctl_source 0 0.700000" in lines and "rvctl vctl_source vctl 1k" in lines
     assert len([text for text in line.tapbuf_lines() if text.startswith("xtb")]) == 2 * len(macro.TAPS)
 
 
@@ -276,3 +276,160 @@ def test_trend_follows_the_slope_not_the_wobble():
         line.trend([1e-12])
     with pytest.raises(MeasureError):
         line.trend([1e-12, math.inf])
+
+
+def starved_delay(vctl):
+    """A line dead below 0.45 V, 2.5 ns at 0.45 + 0.2^(2/3) V and 2.1 ns at 1.2 V."""
+    if vctl <= 0.45:
+        return math.inf
+    return 1.9e-9 + 0.12e-9 / (vctl - 0.45) ** 1.5
+
+
+LOCK = 0.45 + 0.2 ** (2 / 3)
+KDL = 1.5 * 0.12e-9 * (LOCK - 0.45) ** -2.5 / PERIOD
+LEVELS = [0.45, 0.52, 0.59, 0.66, 0.73, 0.8, 0.9, 1.2]
+
+
+def curve(levels=LEVELS, delay=starved_delay, spread=1e-12):
+    """Rows as window_delays gives them, with P0 a quarter period ahead of the 1.2 V phase per ns of delay."""
+    return [(delay(level), spread, (1e-9 + 0.25 * delay(level)) % PERIOD if math.isfinite(delay(level)) else math.nan)
+            for level in levels]
+
+
+def test_tuning_known_answer():
+    vctl, kdl, phase = line.tuning(LEVELS, curve())
+    assert vctl == pytest.approx(LOCK, abs=2e-3)
+    assert kdl == pytest.approx(KDL, rel=0.05)
+    assert phase == pytest.approx(1e-9 + 0.25 * 2.5e-9, abs=5e-12)
+
+
+def test_tuning_takes_the_levels_in_either_order():
+    forward = line.tuning(LEVELS, curve())
+    backward = line.tuning(LEVELS[::-1], curve(LEVELS[::-1]))
+    assert backward == pytest.approx(forward)
+
+
+def test_tuning_gain_scales_with_the_slope():
+    steep = line.tuning(LEVELS, curve(delay=lambda level: 2.5e-9 + 2 * (starved_delay(level) - 2.5e-9)))
+    assert steep[0] == pytest.approx(LOCK, abs=2e-3)
+    assert steep[1] == pytest.approx(2 * KDL, rel=0.05)
+
+
+def test_tuning_goal_out_of_range():
+    with pytest.raises(MeasureError, match="shortest delay is 2.58"):
+        line.tuning(LEVELS, curve(delay=lambda level: starved_delay(level) + 0.5e-9))
+    with pytest.raises(MeasureError, match="longest delay is 2.47"):
+        line.tuning(LEVELS[5:], curve(LEVELS[5:]))
+
+
+def test_tuning_rejects_unsettled_rising_and_garbled_curves():
+    with pytest.raises(MeasureError, match="not settled"):
+        line.tuning(LEVELS, curve(spread=5e-12))
+    rising = curve()
+    rising[-1] = (3e-9, 1e-12, 0.0)
+    with pytest.raises(MeasureError, match="does not fall"):
+        line.tuning(LEVELS, rising)
+    with pytest.raises(MeasureError):
+        line.tuning(LEVELS, curve()[:-1])
+    garbled = curve()
+    garbled[4] = (math.nan, 1e-12, 0.0)
+    with pytest.raises(MeasureError):
+        line.tuning(LEVELS, garbled)
+    with pytest.raises(MeasureError):
+        line.tuning(LEVELS[:2], curve(LEVELS[:2]))
+
+
+def test_sweep_source_holds_each_level():
+    text, windows = line.sweep_source([0.5, 0.7, 1.2], first_hold=5, hold=4)
+    assert text.startswith("vvctl vctl_source 0 pwl(0 0.500000 ")
+    first_end = line.CLOCK_START + 5 * PERIOD
+    assert windows[0] == pytest.approx((0.0, first_end))
+    assert windows[1] == pytest.approx((first_end + line.SWEEP_RAMP, first_end + line.SWEEP_RAMP + 4 * PERIOD))
+    assert windows[2][1] - windows[2][0] == pytest.approx(4 * PERIOD)
+    assert text.rstrip(")").split()[-1] == "1.200000"
+    with pytest.raises(MeasureError):
+        line.sweep_source([])
+
+
+def sweep_waves(delays, windows, stop):
+    """ref, stage 0, P4, P8 and P0 of a line whose delay is delays[i] through windows[i]."""
+    time = np.arange(0, stop, STEP)
+    launch = START + 0.4e-9
+    ref = square(time, launch + PERIOD / 2)
+    stage0 = square(time, launch)
+    late = np.full_like(time, delays[-1])
+    for delay, (start, end) in zip(delays, windows):
+        late[(time >= start) & (time < end)] = delay
+    p8 = square(time - late, launch)
+    p4 = square(time - late / 2, launch)
+    p0 = square(time - late - PERIOD / 2, launch)
+    return {"time": time, "v(ref)": ref, "v(xline.s0p)": stage0, "v(p4)": p4, "v(p8)": p8, "v(p0)": p0}
+
+
+def test_window_delays_known_answer():
+    _, windows = line.sweep_source([0.5, 0.7, 0.9])
+    delays = [3.1e-9, 2.6e-9, 2.2e-9]
+    data = sweep_waves(delays, windows, windows[-1][1])
+    rows = line.window_delays(data, 1.2, windows)
+    assert [row[0] for row in rows] == pytest.approx(delays, abs=0.2e-12)
+    assert all(row[1] < 0.2e-12 for row in rows)
+    # P0 rises 0.4 + 2.6 + 2.5 ns after CKP, and its 50% point is half an edge later
+    assert rows[1][2] == pytest.approx(0.55e-9, abs=1e-12)
+
+
+def test_window_delays_dead_line_and_missing_input():
+    _, windows = line.sweep_source([0.3, 0.7])
+    data = sweep_waves([2.6e-9, 2.6e-9], windows, windows[-1][1])
+    data["v(p8)"] = np.where(data["time"] < windows[0][1], 0.0, data["v(p8)"])
+    rows = line.window_delays(data, 1.2, windows)
+    assert math.isinf(rows[0][0]) and rows[1][0] == pytest.approx(2.6e-9, abs=0.2e-12)
+    del data["v(p4)"]
+    with pytest.raises(KeyError):
+        line.window_delays(data, 1.2, windows)
+
+
+def test_pump_rate_known_slope():
+    time = np.linspace(0, 2e-9, 201)
+    vctl = 0.6 + 5e6 * time + np.where(time < 0.2e-9, 0.01, 0.0)
+    assert line.pump_rate(time, vctl) == pytest.approx(5e6, rel=1e-6)
+    assert line.pump_rate(time, 1.2 - vctl) == pytest.approx(-5e6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        line.pump_rate(time[:20], vctl[:20])
+    with pytest.raises(MeasureError):
+        line.pump_rate(time, np.where(time > 0.5e-9, math.nan, vctl))
+
+
+def test_loop_gains_known_answer():
+    # 30 uA into 1.5 pF is 20 mV/ns; with Kdl 1.5 a period of it moves the line by 0.15 of a period
+    gain, mismatch = line.loop_gains(1.5, (20e6, -20e6))
+    assert gain == pytest.approx(0.15)
+    assert mismatch == pytest.approx(0.0)
+    gain, mismatch = line.loop_gains(1.5, (21e6, -19e6))
+    assert gain == pytest.approx(0.15)
+    assert mismatch == pytest.approx(0.1)
+    assert line.loop_gains(1.5, (19e6, -21e6))[1] == pytest.approx(-0.1)
+    assert line.loop_gains(3.0, (20e6, -20e6))[0] == pytest.approx(0.3)
+
+
+def test_loop_gains_reject_wrong_signs():
+    for kdl, rates in ((1.5, (-20e6, -20e6)), (1.5, (20e6, 20e6)), (-1.5, (20e6, -20e6)), (math.nan, (20e6, -20e6))):
+        with pytest.raises(MeasureError):
+            line.loop_gains(kdl, rates)
+
+
+@pytest.mark.parametrize("hint, runs", [(LOCK, 1), (1.0, 2)])
+def test_lock_vctl_sweeps_the_whole_curve_only_when_the_hint_misses(monkeypatch, hint, runs):
+    calls = []
+
+    def fake_curve(corner, step, name="sweep", levels=None):
+        levels = LEVELS if levels is None else list(levels)
+        calls.append(levels)
+        return levels, curve(levels), 1.0
+
+    monkeypatch.setattr(line, "line_curve", fake_curve)
+    monkeypatch.setitem(line.LOCK_HINTS, "nokit_corner", hint)
+    corner = type("Corner", (), {"name": "nokit_corner", "vdd": 1.2})()
+    vctl, phase = line.lock_vctl(corner, log=lambda text: None)
+    assert len(calls) == runs
+    assert vctl == pytest.approx(LOCK, abs=2e-3)
+    assert phase == pytest.approx(1e-9 + 0.25 * 2.5e-9, abs=5e-12)
