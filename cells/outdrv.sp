@@ -3,16 +3,16 @@
 * path
 xpdn pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
 xpdp pdb pd vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xn1a n1 in m1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ nand, 2x for the stack
-xn1b m1 pdb vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ nand, 2x for the stack
+xn1a n1 in m1 vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 1.2 ps: sigma_vt 6.8 mV on the 7 V/ns rise of bclk, 2x for the stack
+xn1b m1 pdb vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ nand, stack
 xp1a n1 in vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ nand
 xp1b n1 pdb vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ nand
 xn2 n2 n1 vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ sets the trim step with the load units
-xp2 n2 n1 vddd vddd sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ 2x n
-xn3 n3 n2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ fanout of about 3
+xp2 n2 n1 vddd vddd sg13_lv_pmos w=2.4u l=0.2u ad=0.816p as=0.816p pd=5.48u ps=5.48u $ 1.0 ps: sigma_vt 3.2 mV and the length spread on an 88 ps rise, drive as 1.6u at l=0.13u for the trim step
+xn3 n3 n2 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 0.6 ps: sigma_vt 6.2 mV on the 7.7 V/ns rise of n2
 xp3 n3 n2 vddd vddd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2x n
 xn4 out n3 vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ pa-driver input and 30 fF
-xp4 out n3 vddd vddd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 2x n
+xp4 out n3 vddd vddd sg13_lv_pmos w=7.5u l=0.2u ad=2.55p as=2.55p pd=15.68u ps=15.68u $ 0.8 ps: sigma_vt 1.8 mV and the length spread on a 73 ps rise into the pa-driver input and 30 fF
 
 * trim bit polarity
 xnq0 trimb0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
