@@ -9,6 +9,7 @@ all: ctrl
 	$(SIGNOFF) sim signoff/ronphase.toml top --corner typ_1p20V_27C
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 test: unit signoff
 	@echo "== signoff/pending"
