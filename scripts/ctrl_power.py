@@ -93,6 +93,35 @@ def netlist_ports(path):
     return ports
 
 
+def replay_lines(signals, ports, vddd, header, cells, netlist):
+    """Models, supplies, the inputs through kit buffers, ctrl and its output loads."""
+    lines = [f".include {Path(header).resolve()}",
+             f".include {Path(cells).resolve()}",
+             f".include {Path(netlist).resolve()}",
+             "",
+             f"vctrl vdd_ctrl 0 {vddd}",
+             f"vdrive vdd_drive 0 {vddd}",
+             ""]
+
+    # inputs through kit buffers
+    # EN is held low for the first 200 ps, so the operating point has every flop in reset
+    for name in INPUTS:
+        start_high, edges = signals[name]
+        hold = RESET if name == "en" else 0.0
+        lines.append(f"vin_{name} {name}_ideal 0 pwl({pwl(start_high, edges, vddd, hold)})")
+        lines.append(f"xin_{name} {name} {name}_ideal vdd_drive 0 sg13g2_buf_1")
+    lines.append("")
+
+    nodes = {"VDD": "vdd_ctrl", "VSS": "0"}
+    lines.append("xctrl " + " ".join(nodes.get(port, port) for port in ports) + " ronphase_ctrl")
+
+    # output loads
+    for port in ports:
+        if port not in INPUTS and port not in nodes:
+            lines.append(f"xload_{port} {port}_load {port} vdd_drive 0 sg13g2_inv_1")
+    return lines
+
+
 def write_deck(args, time, volts, ports):
     signals = {name: crossings(time, volts[:, column], args.vddd)
                for column, name in enumerate(INPUTS)}
@@ -108,44 +137,20 @@ def write_deck(args, time, volts, ports):
         raise ReplayError(f"{args.record}: nothing recorded after {start * 1e9:.3f} ns")
 
     lines = ["ronphase_ctrl supply power on kit cells",
-             f".include {Path(args.header).resolve()}",
-             f".include {Path(args.cells).resolve()}",
-             f".include {Path(args.netlist).resolve()}",
+             *replay_lines(signals, ports, args.vddd, args.header, args.cells, args.netlist),
              "",
-             f"vctrl vdd_ctrl 0 {args.vddd}",
-             f"vdrive vdd_drive 0 {args.vddd}",
-             ""]
-
-    # inputs through kit buffers
-    # EN is held low for the first 200 ps, so the operating point has every flop in reset
-    for name in INPUTS:
-        start_high, edges = signals[name]
-        hold = RESET if name == "en" else 0.0
-        lines.append(f"vin_{name} {name}_ideal 0 pwl({pwl(start_high, edges, args.vddd, hold)})")
-        lines.append(f"xin_{name} {name} {name}_ideal vdd_drive 0 sg13g2_buf_1")
-    lines.append("")
-
-    nodes = {"VDD": "vdd_ctrl", "VSS": "0"}
-    lines.append("xctrl " + " ".join(nodes.get(port, port) for port in ports) + " ronphase_ctrl")
-
-    # output loads
-    for port in ports:
-        if port not in INPUTS and port not in nodes:
-            lines.append(f"xload_{port} {port}_load {port} vdd_drive 0 sg13g2_inv_1")
-
-    lines += ["",
-              ".options klu",
-              f".tran {STEP} {stop:.6g}",
-              f".meas tran ctrl_current avg i(vctrl) from={start:.6g} to={stop:.6g}",
-              f".meas tran ctrl_power_mw param='-ctrl_current*{args.vddd}*1e3'",
-              f".meas tran ready_at_start find v(ready) at={start:.6g}",
-              "",
-              ".control",
-              "set num_threads=1",
-              "run",
-              "quit",
-              ".endc",
-              ".end"]
+             ".options klu",
+             f".tran {STEP} {stop:.6g}",
+             f".meas tran ctrl_current avg i(vctrl) from={start:.6g} to={stop:.6g}",
+             f".meas tran ctrl_power_mw param='-ctrl_current*{args.vddd}*1e3'",
+             f".meas tran ready_at_start find v(ready) at={start:.6g}",
+             "",
+             ".control",
+             "set num_threads=1",
+             "run",
+             "quit",
+             ".endc",
+             ".end"]
     Path(args.deck).write_text("\n".join(lines) + "\n")
 
 
@@ -162,16 +167,23 @@ def environment(deck):
     return env
 
 
-def run_deck(deck):
+def simulate(deck):
+    """Run ngspice on the deck in its own folder; returns the log, or None when the run failed."""
     log = Path(deck).with_suffix(".log")
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent, env=environment(deck),
                                 stdout=output, stderr=subprocess.STDOUT).returncode
     text = log.read_text()
-    match = re.search(r"^ctrl_power_mw\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-    failed = re.search(r"^\s*(error|fatal)\b|error:|aborted|interrupted|timestep too small|^\s*ctrl_\w+\s*=\s*failed",
+    failed = re.search(r"^\s*(error|fatal)\b|error:|aborted|interrupted|timestep too small|^\s*\w+\s*=\s*failed",
                        text, re.I | re.M)
-    if status != 0 or failed or not match:
+    return None if status != 0 or failed else text
+
+
+def run_deck(deck):
+    log = Path(deck).with_suffix(".log")
+    text = simulate(deck)
+    match = text and re.search(r"^ctrl_power_mw\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not match:
         raise ReplayError(f"ngspice failed or the measure is missing, see {log}")
     ready = re.search(r"^ready_at_start\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
     if not ready:
