@@ -90,7 +90,8 @@ rlq4_1 lq4_1 vss 1k
 rlq0_2 lq0_2 vss 1k
 rlq4_2 lq4_2 vss 1k
 
-.tran 20p 30n
+* four clock cycles after the start has settled
+.tran 50p 30n
 .meas tran idda avg i(vdda) from=10n to=30n
 .meas tran iddd avg i(vddd) from=10n to=30n
 .meas tran ilogic avg i(vlogic) from=10n to=30n

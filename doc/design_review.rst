@@ -114,41 +114,47 @@ in ``signoff/pending``.
      - The line could not reach T/2 at either slow corner: its fastest eight-stage delay was 3.04 ns
        at slow_1p08V_85C and 2.99 ns at slow_1p08V_m40C, and its start delay 3.1 ns.
      - high
-     - Not mended yet. rbias must take vbn and vbp to the rails at the top of vctl, with lighter
-       tap loads.
-     - ``lock`` (startup, static error) at the slow corners, still failing (pending). A ``line``
-       bench of its own is not built yet
+     - rbias has 0.13 um heads at nine times the replica and a trip point near the top of vctl that
+       takes vbn and vbp to the rails, and the tap buffer's input is about half its first area.
+       dline is drawn, and every macro bench simulates its extracted netlist.
+     - ``line`` bench at every corner (start delay, tuning curve, lock vctl, Kdl), and ``startup``
+       of ``dline.toml`` on the extracted line
    * - R12
      - The typical static error was read from a run still drifting, and the pump's up and down
        currents were never within 5 %, with a reset pulse of 135 to 223 ps.
      - high
-     - Not mended yet. A current-steering pump with acq-gated acquisition switches, matched within
-       3 %, and a reset pulse of at most 80 ps.
-     - ``lock`` ``static_error_ps``. The ``pump`` bench is not built yet (pending)
+     - The pump steers always-on sources into a held copy of vctl, a replica sets the down gate,
+       every source is one device width, acq's switches are static, and a late copy of dn matches
+       the up switches' timing. The pfd's reset pulse is unchanged. The lock bench reads the static
+       error only once the loop moves by less than 0.05 LSB a cycle.
+     - ``pump`` bench (up and down over vctl, matched range), ``line`` (mismatch at the lock vctl),
+       ``lock`` ``static_error_ps`` (pending)
    * - R13
      - The loop gain was 0.095 at typical and 0.24 at fast, and the fast loop overshot 2.1 LSB with
        the acquisition current.
      - high
-     - Not mended yet. A smaller loop filter, a pump current that tracks the line, and acq ended on
-       a coarse window.
-     - ``lock`` ``overshoot_lsb`` at every corner (pending at the corners)
+     - The loop filter is 0.95 pF. The pump current does not track the line yet, so K spans 0.08 to
+       0.52 on the drawn line over the corners.
+     - ``line`` ``loop_gain`` at every corner, ``lock`` ``overshoot_lsb`` (pending)
    * - R14
      - The lock window did not track the line (-72 to +58 ps at typical, about ±150 ps at slow), so
        READY could rise with about 2 LSB of error.
      - high
-     - Not mended yet. A window of starved stages on vbn and vbp, about ±40 ps and centred.
+     - Not mended. Two windows of starved stages were tried and neither tracked the line at slow
+       and fast (``doc/failures.rst``), so the fixed window stays.
      - ``lock`` ``phase_at_ready_lsb`` at every corner (pending)
    * - R15
      - The lock bench's operating point failed at slow_1p08V_m40C with the loop filter floating.
      - medium
-     - Not mended yet. Start from power-down or set vctl by ``.ic``.
-     - ``lock`` at slow_1p08V_m40C (pending)
+     - The lock bench ramps its supplies from zero, so its operating point is trivial.
+     - ``lock`` at slow_1p08V_m40C
    * - R16
      - One path from tap to S had σ = 23 ps, so the branch skew was about 98 ps at three sigma.
      - high
-     - Not mended yet. Each stage that reads a slow edge gets its share of σ ≤ 4.7 ps a path and
-       devices sized from the kit's mismatch parameters.
-     - ``skew``, 20 samples (pending)
+     - The mux is a static NAND tree on a one-hot decode, every stage reading an edge of 9 V/ns or
+       faster, pmos devices on timed rising edges are 0.2 um long, and each stage's share of the
+       path's spread is written beside its devices.
+     - ``skew``, 20 samples, all sixteen segments
    * - R17
      - No fixed re-arm delay worked at any corner: y rose from the switch 1.45 to 1.69 ns after the
        branch clock at typical, 2.13 to 2.20 ns at slow and 1.06 to 1.33 ns at fast.
@@ -178,8 +184,9 @@ in ``signoff/pending``.
        of margin, and d_cosim gave ctrl one clock-to-Q at every corner.
      - high
      - The choice comes from the quadrant of the branch's own mux A edge, sampled from the buffered
-       taps P0 and P4 (``QUADRANT_R0`` in the RTL). ctrl's d_cosim delays per corner are not set yet.
-     - ``top`` at typical. The corners and the flow's SDC are pending
+       taps P0 and P4 (``QUADRANT_R0`` in the RTL). ctrl's d_cosim delays come from the kit's
+       Liberty at each corner (clock-to-Q and the output xor2).
+     - ``top`` at every corner. The flow's SDC is pending
    * - R21
      - Under a rule that loads every code on the rising edge, a positive step above about +100° at
        fast passed an early switch edge (0x00 to 0x70 gave a period of 0.44 T).
@@ -195,16 +202,16 @@ in ``signoff/pending``.
      - high
      - The mux output stage was cut from L = 0.4 µm to 0.13 µm, which shortens the path from a tap
        to the branch clock by about 0.4 ns, and after READY the first passed pulse only loads the
-       code, so S starts on the next one. Biasing the mux output stage and slices from vbn and vbp
-       is not built yet.
+       code, so S starts on the next one. The mux is now a static NAND tree, and neither it nor
+       the slices take their current from vbn and vbp yet.
      - ``lock`` ``phase_at_ready_lsb`` and ``top`` at typical. The slow corner is pending
    * - R23
      - Taps sampled by the load itself can steer that load into a bit-by-bit mix of two codes, which
        Icarus cannot show.
      - high
      - The quadrant is sampled by the mux A edge, which comes at least 0.5 ns before the load.
-     - The run of ctrl on kit-cell transistors with the load swept across P4's edge is not built
-       yet (pending)
+     - ``ctrl_load`` in ``signoff/crossed/ronphase_ctrl_load.toml``, run outside CI at typical and
+       slow_1p08V_85C: no mixed load
    * - R24
      - The power table added to 0.91 mW with several blocks under-counted.
      - medium
@@ -214,13 +221,16 @@ in ``signoff/pending``.
      - The benches as listed needed at least 384 core-minutes, against 240.
      - high
      - ``skew`` and ``dnl`` run the line at a vctl that they find themselves and both branches,
-       without ctrl. ``.ci/run`` prints its wall time and the run minutes that each bench prints.
+       without ctrl. The lock search is one run of the line over three vctl levels. ``top`` holds
+       its first code 3 cycles, runs 12 steps and its macro run at reltol 3e-3, and ctrl's power
+       replay runs at a 50 ps step after a faster wake-up. ``.ci/run`` prints its wall time and
+       the core-minutes of the run folders.
      - CI's printed core-minutes and the README's bench times. The last CI run took 297
        core-minutes, over the 240 allowed, which is pending
    * - R26
      - The jitter bench's lock search reported a lock point at slow_1p08V_85C where the line cannot
        reach T/2.
      - medium
-     - The jitter bench takes its vctl from the same search as ``skew`` and ``dnl``, which fails
-       when T/2 is out of the line's range.
+     - The jitter bench takes its vctl from the same sweep as ``line``, ``skew`` and ``dnl``, which
+       fails when T/2 is out of the line's range.
      - ``jitter`` at every corner

@@ -53,6 +53,36 @@ Start delay measured on a power-up edge
    The first start-delay figure (0.48 ns) came from the line settling after power-up. The measure
    now takes the line delays while the loop filter is in reset, after EN.
 
+Bias flat in mid-range
+   At slow_1p08V_85C the line stalled at 2.40 ns, because vbp bottomed at about 0.25 V once the
+   vctl device entered triode against the diode. The heads became 0.13 um devices at nine times
+   the replica, and a trip point near the top of vctl now forces vbn and vbp to the rails. A first
+   trip circuit, a pair comparing vctl with VDDA, never tripped because its input pair sat in
+   triode at that common mode. A ratioed inverter replaced it.
+
+Sweep levels read before they settled
+   One period of settling after each vctl step left spreads of 20 to 130 ps on the steep part of
+   the tuning curve. Each level now settles 2.8 periods, and the first one 6.5 periods.
+
+Pump sources of mixed widths
+   The replica unit and the sources used different widths, and up and down differed by 10 %. Every
+   source is now one device width repeated with ``m``.
+
+Down switches a gate early
+   The up switches changed one gate after up, the down switches on dn itself, which gave about
+   68 ps of offset in a run of the pfd and pump at zero phase error. A late copy of dn drives the
+   down switches now, and the locked loop's static error went from 57 to 36 ps at typical.
+
+Lock bench operating point at slow_1p08V_m40C
+   Setting vctl by ``.ic`` alone still failed, on a singular node in a branch's arm. The supplies
+   now ramp up from zero, so the operating point is trivial.
+
+Starved lock windows that do not track
+   Two lock windows of starved stages on vbn and vbp were tried. One gave about +-45 ps at typical
+   but -110 to -35 ps at slow_1p08V_85C and -5 to +90 ps at fast. A symmetric one, where each
+   flip-flop's setup time narrows its own side, gave +-35 ps at typical but an empty window at slow
+   and +-90 ps at fast. Neither tracks the line, and the fixed window is kept.
+
 Branches
 --------
 
@@ -140,6 +170,33 @@ Tap buffer crowbar limiters
 Trim step of 12 to 13 ps
    The first trim units were too large for the driver. Smaller units and a stronger driver give
    about 5 ps a step.
+
+Transmission-gate mux edge
+   The transmission-gate tree gave a 2 V/ns output edge, which turned the reading inverter's
+   threshold spread and the gates' resistance spread into about 6 ps a path, and a two-level
+   version still about 6 ps. The mux is now a static tree of NAND gates on a one-hot decode, whose
+   every stage reads an edge of 9 V/ns or faster, about 2 ps a path.
+
+Pmos length spread on timed edges
+   At L = 0.13 um every pmos that drives a timed rising edge carried about 2 % of its delay as
+   spread, whatever its width. Those devices are 0.2 um long now.
+
+Long slice devices compressed the interpolation
+   Slices of 0.5/1.85 um left saturation as x fell, so the slices that start on the later tap
+   added less than their share: each fine step was about 0.7 LSB and the segment step 3 LSB
+   (dnl_max 2.98). The interpolation gain was 0.82 at L = 1.85 um and 0.96 at 0.5 um. The slices
+   are 0.3/0.5 um with an 8 um cap_cmim on x.
+
+Update replica slower in one direction
+   The rebuilt replica took 1.8 to 2.6 ns in one direction of upd, because of weak untimed edges
+   and the heavier copy of x. At 2.6 ns skew and dnl dropped every other pulse, and at 1.8 ns the
+   pass came late on alternate cycles, so the DNL alternated with cycle parity. Stronger untimed
+   edges in the mux and a copy whose node rises as slowly as it falls re-arm in 1.32 and 1.29 ns.
+
+Stage shares from node crossings
+   Splitting a path's spread by the differences between node crossings put 4.1 ps on outdrv, but
+   a run with mismatch in outdrv alone gave 1.9 ps. The rest was the spread of the branch clock's
+   edge. Shares are attributed by switching a block's mismatch off.
 
 Logic
 -----

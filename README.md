@@ -4,8 +4,9 @@ ronphase is an 8-bit, two-branch phase modulator hard macro for an outphasing tr
 IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V). From two 8-bit codes it makes two 200 MHz clocks, S1
 and S2, whose phases step by 360°/256 (19.53 ps). One delay-locked line of current-starved
 differential stages gives sixteen taps 312.5 ps apart, shared by both branches. Each branch buffers
-the sixteen taps, selects taps k and k+1 with two transmission-gate multiplexers on the four MSBs,
-and interpolates between them with sixteen inverter slices on the four LSBs. A SystemVerilog block
+the sixteen taps, selects taps k and k+1 with two multiplexers (static NAND trees on a one-hot
+decode of the four MSBs), and interpolates between them with sixteen inverter slices on the four
+LSBs. The line (dline) is drawn in Magic, and every macro bench simulates its extracted netlist. A SystemVerilog block
 sequences wake-up and loads each branch's code once per output cycle, on the rising edge of the
 passed pulse. A step below zero reaches the selects at once and any other change on the pulse's
 falling edge, and arm passes the next edge of y only once a replica of the update path has caught
@@ -78,13 +79,16 @@ the project allows, and a wall time of 62 minutes.
 | command | what it does |
 |---|---|
 | `make` | synthesises ctrl, compiles its simulation models and runs the `top` bench at the typical corner, printing its figures |
-| `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws dline in Magic from the cells' SPICE (`layout/dline.tcl`) into `build/layout/dline.gds` |
+| `make test` | unit tests, then `signoff run` on every configuration in `signoff/` (`ronphase.toml`, and `dline.toml` for the drawn line), then prints `signoff/pending` |
+| `signoff run signoff/crossed/ronphase_ctrl_load.toml` | outside CI: ctrl on kit-cell transistors with the load swept across P4's edge (R23) |
+| `signoff run signoff/crossed/ronphase_crossed.toml` | outside CI: the line, pump and top benches at the crossed corners |
 
 The project needs the `signoff` command, ngspice 45 with d_cosim and Icarus, Yosys with
-`read_slang`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is
+`read_slang`, Magic, the klayout Python module, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is listed in
 `signoff/pending`. `.ci/run` installs the pinned Python packages (numpy, scipy, matplotlib,
-pytest), also numpy for the interpreter that runs `signoff`, and calls `make test`.
+pytest, klayout), also numpy for the interpreter that runs `signoff`, and calls `make test`.
 
 ## Ports
 
@@ -106,6 +110,7 @@ pytest), also numpy for the interpreter that runs `signoff`, and calls `make tes
 | `rtl/` | `ronphase_ctrl.sv`, its synthesis script and the d_cosim wrapper used in the macro runs |
 | `benches/` | the ngspice decks and command benches that print the figures |
 | `ronphase/` | measurement code (edges, phases, code faults, DNL, skew) and the deck helpers of the command benches |
-| `scripts/` | `ctrl_power.py`, the replay of ctrl on kit-cell transistors for its supply power |
-| `signoff/` | the sign-off configuration, its locked limits and the list of open items |
-| `doc/` | the design review table and the design failure notes |
+| `scripts/` | `ctrl_power.py`, the replay of ctrl on kit-cell transistors for its supply power, and `sim_minutes.py`, which adds up the run folders' core-minutes |
+| `layout/` | the Magic script that draws dline, its placement helpers, the GDS fix for rhigh, the wiring table and the layout picture |
+| `signoff/` | the sign-off configurations (the macro and the drawn line), their locked limits, the list of open items, and in `crossed/` the configurations run outside CI |
+| `doc/` | the design review table, the design failure notes and the picture of the drawn line |
