@@ -277,17 +277,28 @@ Open failures
 
 These were found by the benches and are not mended yet. Each stands in ``signoff/pending``.
 
-Loop too slow at the slow corner
-   At slow_1p08V_85C the line locks at about 84 % of its fastest speed, where the delay hardly moves
-   with vctl, so the loop gain is about 0.04 and the pump's up current falls 8 to 20 % below the
-   down current. The loop had not locked after 170 ns (static error 560 ps). Halving the rbias
-   degeneration raised the gain to 0.075 only and broke the overshoot row at typical. The stage
-   needs more speed range at the slow corner.
+Code-dependent phase error of about 3 LSB at typical
+   In the CI run of this revision, ``top`` at typical counted one code fault: after the calibration
+   on the held first code, the edges of every other code came 2 to 3.6 LSB from their codes on
+   branch 1 and 0.3 to 3.7 LSB on branch 2, and one reached 4.03 LSB against the 4 LSB tolerance.
+   The error follows the code, not the time, so it is not the loop moving. A run of the same
+   circuits whose lock search differed by 0.03 mV of vctl counted none. The cause is not found.
+   One candidate is the drawn line, whose complementary taps (P9 to P15, ref) carry 8.0 to 8.5 fF
+   of wiring against about 7 fF on the others, which the schematic's equal dummies do not balance.
+   ``function_typical``, met before, is missed.
+
+Loop gain uneven over the corners
+   On the drawn line the loop gain is 0.29 at typical, 0.08 at slow_1p08V_85C, 0.12 at
+   slow_1p08V_m40C and 0.52 at fast, because typical and fast lock near the replica's threshold
+   and the slow corners near the bias trip point, where the pump's up and down differ by 11 %. The
+   loop overshoots 4.6 LSB at typical and 35 LSB at fast in the wake-up run, and still drifts at
+   the slow corners after 190 ns. The pump current does not track the line yet.
 
 Branch skew at equal codes
-   With mismatch at typical, single samples reached 70 to 74 ps of skew between the branches at
-   equal codes. Each branch's path has small devices in its multiplexer output stage (0.3/0.4 um),
-   its slow interpolator node and its arm, and these have no mismatch budget of their own yet.
+   After the branch path was sized for mismatch, 20 samples at typical gave worst skews of -29.3
+   to +22.0 ps, so -60.3 to +44.4 ps at three sigma against +-40 ps. Each segment's skew has a
+   sigma of about 9 ps. The tap buffer's input, halved for the line's speed, has about 11 mV of
+   threshold spread, 5 to 6 ps at the lock slope against its 2 ps share.
 
 ctrl power doubled
    Loading by the step's sign needs a captured code and two XOR parts in each branch register, so

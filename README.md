@@ -27,52 +27,65 @@ up with the change.
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level SPICE of every analog block, with
-estimated wire loads, ctrl through d_cosim where the bench runs the whole macro) in the one
-`signoff run signoff/ronphase.toml` of `make test` that `.ci/run` made on a clean clone of this
-revision's circuits, except where a row says otherwise. No block is drawn yet, so nothing here is
-from an extracted layout, and no model exists yet. The verdict was SIGNOFF OPEN: `function_typical`
-is met, and every other row stands in `signoff/pending` with its reason.
+Every figure below comes from the one `make test` that `.ci/run` made on a clean clone of this
+revision's circuits. dline is drawn, and every macro bench simulates its extracted netlist
+(capacitance only); every other analog block is its transistor-level schematic, and ctrl runs
+through d_cosim with its output delays from the kit's Liberty at that corner in ``top`` (the
+``lock`` deck keeps the typical delays at every corner). No model exists yet. The verdicts were SIGNOFF PASS for `signoff/dline.toml` and
+SIGNOFF FAIL for `signoff/ronphase.toml`: `startup` is met, `function_typical`, met before, is
+missed by one edge, and every other row stands in `signoff/pending` with its reason.
 
 | row | limit | typical | slow 85 C | slow -40 C | fast -40 C | met |
 |---|---|---|---|---|---|---|
-| function_typical, code faults | 0 | 0 | | | | yes |
-| function_corners, code faults | 0 | 0 | line can't reach T/2 (3.035 ns at its fastest) | line can't reach T/2 (2.991 ns) | macro run stopped past 30 minutes | no |
-| power (mW) | 1.2 | 1.744 (analog 0.819, ctrl 0.926) | | | | no |
-| dnl_max (LSB) | 0.8 | 0.171 | line can't reach T/2 (3.021 ns) | line can't reach T/2 (2.976 ns) | 0.152 | no |
-| dnl_min (LSB) | -0.8 | -0.248 | as above | as above | -0.403 | no |
-| static_phase_error (ps) | 10 | 9.18 | 560 | operating point fails | operating point fails | no |
-| wakeup_time (ns) | 200 | 140.1 | no READY in 170 ns | operating point fails | operating point fails | no |
-| wakeup_phase (LSB) | 1 | 0.48 | no READY | operating point fails | operating point fails | no |
-| startup (ns) | 2.25 | 2.07 | 3.19 | operating point fails | operating point fails | no |
-| loop_stability (LSB) | 1 | 0.068 | 3.99 | operating point fails | operating point fails | no |
-| branch_skew (ps), mean ± 3σ | ±40 | -4.8 ± 107 over 17 of 20 samples (3 stopped in the line search) | | | | no |
-| jitter (ps rms, stretch, estimate from .noise) | 2 | 3.13 | line can't reach T/2 | line can't reach T/2 | no figure from the noise runs | no |
-| pd_current (µA, stretch, at 85 C) | 1 | | | | 4.41 (ctrl 3.24), from a later run of the bench alone | no |
+| function_typical, code faults | 0 | 1 (one edge 4.03 LSB from its code) | | | | no, met before |
+| function_corners, code faults | 0 | 1 (one edge 4.03 LSB from its code) | 11 | 16 | 8 | no |
+| power (mW) | 1.2 | 2.060 (analog 1.308, ctrl 0.751) | | | | no |
+| dnl_max (LSB) | 0.8 | 0.906 | 2.274 | 1.883 | 0.314 | no |
+| dnl_min (LSB) | -0.8 | -0.215 | -8.124 | -2.655 | -0.298 | no |
+| static_phase_error (ps) | 10 | 6.67 | loop still drifting (3.4 LSB over its last cycles) | still drifting (8.6 LSB) | 13.57 | no |
+| wakeup_time (ns) | 200 | 110.2 | 130.2 | no READY | 120.2 | no |
+| wakeup_phase (LSB) | 1 | 10.83 | 25.03 | no READY | 0.11 | no |
+| startup (ns) | 2.25 | 1.274 | 2.040 | 1.992 | 0.832 | yes |
+| loop_stability (LSB) | 1 | 4.55 | 0.16 | 5.63 | 35.41 | no |
+| branch_skew (ps), mean ± 3σ | ±40 | -8.0 ± 52.4 over 20 samples (-60.3 to +44.4) | | | | no |
+| jitter (ps rms, stretch, estimate from .noise) | 2 | 4.77 | 2.45 | 2.42 | 5.30 | no |
+| pd_current (µA, stretch, at 85 C) | 1 | | | | 39.2 (ctrl 3.3) | no |
 
-The ``dnl`` and ``skew`` benches run the line at the vctl where its settled eight-stage delay is T/2
-within 1 ps, found by short runs of the line alone, and both branches with their codes from bench
-sources, without ctrl. The ``dnl`` figures are the worst of both branches over codes 128 to 144.
-``skew`` reads eight segments (codes 0x08 to 0xE8 in steps of 0x20) and gives each sample's worst.
-The ``top`` bench starts from near lock, holds the first code 15 cycles while the loop recovers from
-its start, then applies random codes every cycle with held codes, -180° and +90° to +179° steps
-and new taps rising just after the switch. Its worst edge at typical was 2.2 LSB from its code in a
-``signoff sim`` run of the same bench (4 LSB is the fault tolerance). The power-down bench failed in
-that CI run, because its own instance of ctrl still had the old ports. It was mended after the run,
-and its figure comes from one `signoff sim` run of that bench alone (16 minutes).
+`startup` of `dline.toml`, on the drawn line alone with its real tap loads, read 1.293 ns at typical, 2.050 ns at slow_1p08V_85C, 2.003 ns at slow_1p08V_m40C and 0.844 ns at fast_1p32V_m40C (extracted, limit 2.25 ns).
+dline measures 219.6 x 16.3 µm (3571 µm²), with about 7 fF of wiring on each tap
+(`make layout-wiring`). Its picture is `doc/dline_layout.png`.
 
-Bench run times in that CI run, with eight runs at once on an eight-core machine:
+The ``line`` bench (run in CI by `dline.toml`; the ``pump`` bench has no row and runs only by hand)
+steps vctl through seven levels in one run of the line with its real tap loads
+and reads the settled eight-stage delay at each. ``dnl``, ``skew``, ``jitter`` and ``top`` take their
+vctl from a run over three levels around the corner's lock point, and from the whole curve when those
+do not bracket it. ``dnl`` and ``skew`` run the line at that vctl and both branches without ctrl. The
+``dnl`` figures are the worst of both branches over codes 128 to 144, and ``skew`` gives each
+sample's worst over all sixteen segments at code 8 of each. The ``top`` bench starts from near lock,
+holds the first code 3 cycles, calibrates over 3, then runs 12 steps on each branch, random and with
+held codes, -180° and +90° to +179° steps and new taps rising just after the switch. Its macro run
+uses reltol 3e-3.
 
-| bench | run time |
+Outside CI, `signoff run signoff/crossed/ronphase_ctrl_load.toml` (ctrl's synthesised netlist on
+kit-cell transistors, six loads of branch 1 across P4's rising edge) gave SIGNOFF PASS with no mixed
+load at typical and at slow_1p08V_85C. The crossed corners of `signoff/crossed/ronphase_crossed.toml`
+were not run.
+
+Bench times in that CI run, as core-minutes of their run folders, with eight runs at once on an
+eight-core machine:
+
+| bench | core-minutes |
 |---|---|
-| lock | 19 minutes at typical, 14 at slow_1p08V_85C, 2 where the operating point fails |
-| top | 42 minutes at typical (1 for the line search, about 27 for the macro, 14 for ctrl's transistor replay), 32 at fast, 1 at the slow corners |
-| dnl | 9 to 11 minutes at typical and fast, 2 at the slow corners |
-| skew | 3.4 to 4.8 minutes a sample, 20 samples |
-| jitter | 2.4 minutes at typical, 4 at fast, 1 at the slow corners |
+| skew | 164 (20 samples, about 8 minutes each) |
+| lock | 105 (four corners) |
+| top | 72 (four corners, with ctrl's transistor replay at typical) |
+| dnl | 52 (four corners) |
+| pdown | 22 |
+| jitter | 18 (four corners) |
+| line of `dline.toml` | 7 (four corners) |
 
-`.ci/run` printed 297 simulation core-minutes (the spans of the run folders) against the 240 that
-the project allows, and a wall time of 62 minutes.
+`.ci/run` printed 440.2 simulation core-minutes against the 240 that the project allows, and a
+wall time of 69 minutes.
 
 ## Commands
 
