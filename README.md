@@ -68,8 +68,13 @@ uses reltol 3e-3.
 
 Outside CI, `signoff run signoff/crossed/ronphase_ctrl_load.toml` (ctrl's synthesised netlist on
 kit-cell transistors, six loads of branch 1 across P4's rising edge) gave SIGNOFF PASS with no mixed
-load at typical and at slow_1p08V_85C. The crossed corners of `signoff/crossed/ronphase_crossed.toml`
-were not run.
+load at typical and at slow_1p08V_85C. The ``line`` and ``pump`` benches of `signoff/crossed/ronphase_crossed.toml` ran once at its
+crossed corners, on the extracted line (`signoff sim`, after the CI run). At fast_1p08V_85C the
+line is shorter than T/2 even at the lowest level of the sweep (2.33 ns at vctl 0.38 V), so its
+lock vctl lies below the sweep and near the bottom of the pump's matched range (0.18 to 0.78 V).
+At slow_1p32V_m40C and at typical with slow and with fast passives the start delay is 1.22, 1.29
+and 1.29 ns and the lock vctl 0.663, 0.539 and 0.460 V. The pump's worst mismatch in its matched
+range is 2.65 to 2.81 % at all four. ``top`` was not run at these corners.
 
 Bench times in that CI run, as core-minutes of their run folders, with eight runs at once on an
 eight-core machine:
