@@ -260,6 +260,18 @@ Edges that move with the time step
    15 ps longer at a 50 ps step than at 10 ps, so a vctl found at one step is off lock at another.
    The macro runs still take their start vctl from a search at 50 ps and run at 20 ps.
 
+Line sweep stopped on its vctl source
+   At slow_1p08V_85C the whole-curve sweep of ``dnl``, at a 20 ps step, stopped on 'timestep too
+   small' at the ideal vctl source as vctl jumped to the rail and the bias trip point switched.
+   The ramp between levels is 500 ps now, and vctl is driven through 1 kohm, which carries no DC
+   current into the bias's gate.
+
+Wake-up prefix too fast at slow
+   A replay of ctrl on kit-cell transistors with its wake-up prefix at 1.25 ns never reached READY
+   at slow_1p08V_85C, because the gated CKP net, one sg13g2_and2_1 on every R0 clock pin, reached
+   only about 0.8 V in the 0.625 ns high phase. ``ctrl_load`` wakes up at 2.5 ns. The power replay
+   keeps 1.25 ns, as it runs at typical only.
+
 Core-minutes counted through links
    The first count of CI's simulation time followed the link to ctrl's simulation file in each
    run folder, so a folder's span began when ctrl was compiled. The power-down bench, which runs

@@ -27,8 +27,8 @@ up with the change.
 
 ## Results
 
-Every figure below comes from the one `make test` that `.ci/run` made on a clean clone of this
-revision's circuits. dline is drawn, and every macro bench simulates its extracted netlist
+Every figure below comes from the one `make test` that `.ci/run` made on a clean clone of commit
+0fe285f, whose circuits are this revision's. dline is drawn, and every macro bench simulates its extracted netlist
 (capacitance only); every other analog block is its transistor-level schematic, and ctrl runs
 through d_cosim with its output delays from the kit's Liberty at that corner in ``top`` (the
 ``lock`` deck keeps the typical delays at every corner). No model exists yet. The verdicts were SIGNOFF PASS for `signoff/dline.toml` and
