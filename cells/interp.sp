@@ -4,8 +4,8 @@
 * saturation as x falls, and the slices that start on the later tap then add less than their share.
 
 * slice 0
-xnt0 tb0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt0 tb0 t0 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt0 tb0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt0 tb0 t0 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia0 na0 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea0 x tb0 na0 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia0 pa0 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -16,8 +16,8 @@ xpib0 pb0 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xpeb0 x tb0 pb0 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 1
-xnt1 tb1 t1 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt1 tb1 t1 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt1 tb1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt1 tb1 t1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia1 na1 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea1 x tb1 na1 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia1 pa1 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -28,8 +28,8 @@ xpib1 pb1 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xpeb1 x tb1 pb1 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 2
-xnt2 tb2 t2 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt2 tb2 t2 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt2 tb2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt2 tb2 t2 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia2 na2 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea2 x tb2 na2 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia2 pa2 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -40,8 +40,8 @@ xpib2 pb2 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xpeb2 x tb2 pb2 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 3
-xnt3 tb3 t3 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt3 tb3 t3 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt3 tb3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt3 tb3 t3 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia3 na3 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea3 x tb3 na3 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia3 pa3 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -52,8 +52,8 @@ xpib3 pb3 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xpeb3 x tb3 pb3 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 4
-xnt4 tb4 t4 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt4 tb4 t4 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt4 tb4 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt4 tb4 t4 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia4 na4 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea4 x tb4 na4 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia4 pa4 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -64,8 +64,8 @@ xpib4 pb4 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xpeb4 x tb4 pb4 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 5
-xnt5 tb5 t5 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt5 tb5 t5 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt5 tb5 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt5 tb5 t5 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia5 na5 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea5 x tb5 na5 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia5 pa5 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -76,8 +76,8 @@ xpib5 pb5 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xpeb5 x tb5 pb5 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 6
-xnt6 tb6 t6 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt6 tb6 t6 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt6 tb6 t6 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt6 tb6 t6 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia6 na6 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea6 x tb6 na6 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia6 pa6 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -88,8 +88,8 @@ xpib6 pb6 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xpeb6 x tb6 pb6 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 7
-xnt7 tb7 t7 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt7 tb7 t7 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt7 tb7 t7 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt7 tb7 t7 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia7 na7 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea7 x tb7 na7 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia7 pa7 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -100,8 +100,8 @@ xpib7 pb7 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xpeb7 x tb7 pb7 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 8
-xnt8 tb8 t8 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt8 tb8 t8 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt8 tb8 t8 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt8 tb8 t8 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia8 na8 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea8 x tb8 na8 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia8 pa8 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -112,8 +112,8 @@ xpib8 pb8 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xpeb8 x tb8 pb8 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 9
-xnt9 tb9 t9 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt9 tb9 t9 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt9 tb9 t9 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt9 tb9 t9 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia9 na9 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea9 x tb9 na9 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia9 pa9 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -124,8 +124,8 @@ xpib9 pb9 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xpeb9 x tb9 pb9 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 10
-xnt10 tb10 t10 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt10 tb10 t10 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt10 tb10 t10 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt10 tb10 t10 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia10 na10 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea10 x tb10 na10 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia10 pa10 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -136,8 +136,8 @@ xpib10 pb10 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 xpeb10 x tb10 pb10 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 11
-xnt11 tb11 t11 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt11 tb11 t11 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt11 tb11 t11 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt11 tb11 t11 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia11 na11 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea11 x tb11 na11 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia11 pa11 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -148,8 +148,8 @@ xpib11 pb11 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 xpeb11 x tb11 pb11 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 12
-xnt12 tb12 t12 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt12 tb12 t12 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt12 tb12 t12 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt12 tb12 t12 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia12 na12 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea12 x tb12 na12 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia12 pa12 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -160,8 +160,8 @@ xpib12 pb12 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 xpeb12 x tb12 pb12 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 13
-xnt13 tb13 t13 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt13 tb13 t13 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt13 tb13 t13 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt13 tb13 t13 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia13 na13 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea13 x tb13 na13 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia13 pa13 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -172,8 +172,8 @@ xpib13 pb13 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 xpeb13 x tb13 pb13 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 14
-xnt14 tb14 t14 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt14 tb14 t14 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt14 tb14 t14 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt14 tb14 t14 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia14 na14 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea14 x tb14 na14 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia14 pa14 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n
@@ -184,8 +184,8 @@ xpib14 pb14 b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 xpeb14 x tb14 pb14 vddd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off before the timed fall of x, sets the rise after an update
 
 * slice 15
-xnt15 tb15 t15 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
-xpt15 tb15 t15 vddd vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, min size
+xnt15 tb15 t15 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static; x's fall kicks tb through the A enables' gates: on ideal taps all-A trailed all-B by 19 ps at min size, 9 ps at this size
+xpt15 tb15 t15 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 2x n, holds tb against the same kick
 xnia15 na15 a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.5 ps over sixteen slices: sigma_vt 20 mV on the 10 V/ns edge of a
 xnea15 x tb15 na15 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3.1 ps over sixteen slices: sigma_vt 10 mV, 3.1% current a slice on a 400 ps fall
 xpia15 pa15 a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2x n

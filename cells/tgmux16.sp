@@ -67,10 +67,14 @@ xn1_3a nb3 in3 m1_3 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=
 xn1_3b m1_3 e1_3 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stack
 xp1_3a nb3 in3 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ falling tap edge and update only
 xp1_3b nb3 e1_3 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ update only
-xng00 g0 nb0 kg0_0 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng01 kg0_0 nb1 kg0_1 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng02 kg0_1 nb2 kg0_2 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng03 kg0_2 nb3 vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
+xng00 g0 nb0 kg0_0 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack in input order; with its mirror, the rising edge charges three inner nodes whichever input switches
+xng01 kg0_0 nb1 kg0_1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng02 kg0_1 nb2 kg0_2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng03 kg0_2 nb3 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng0r0 g0 nb3 kg0r_0 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ the same stack in reverse order, half width each, so no input is faster by its place
+xng0r1 kg0r_0 nb2 kg0r_1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
+xng0r2 kg0r_1 nb1 kg0r_2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
+xng0r3 kg0r_2 nb0 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
 xpg00 g0 nb0 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
 xpg01 g0 nb1 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
 xpg02 g0 nb2 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
@@ -93,10 +97,14 @@ xn1_7a nb7 in7 m1_7 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=
 xn1_7b m1_7 e1_3 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stack
 xp1_7a nb7 in7 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ falling tap edge and update only
 xp1_7b nb7 e1_3 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ update only
-xng10 g1 nb4 kg1_0 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng11 kg1_0 nb5 kg1_1 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng12 kg1_1 nb6 kg1_2 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng13 kg1_2 nb7 vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
+xng10 g1 nb4 kg1_0 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack in input order; with its mirror, the rising edge charges three inner nodes whichever input switches
+xng11 kg1_0 nb5 kg1_1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng12 kg1_1 nb6 kg1_2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng13 kg1_2 nb7 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng1r0 g1 nb7 kg1r_0 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ the same stack in reverse order, half width each, so no input is faster by its place
+xng1r1 kg1r_0 nb6 kg1r_1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
+xng1r2 kg1r_1 nb5 kg1r_2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
+xng1r3 kg1r_2 nb4 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
 xpg10 g1 nb4 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
 xpg11 g1 nb5 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
 xpg12 g1 nb6 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
@@ -119,10 +127,14 @@ xn1_11a nb11 in11 m1_11 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u
 xn1_11b m1_11 e1_3 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stack
 xp1_11a nb11 in11 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ falling tap edge and update only
 xp1_11b nb11 e1_3 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ update only
-xng20 g2 nb8 kg2_0 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng21 kg2_0 nb9 kg2_1 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng22 kg2_1 nb10 kg2_2 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng23 kg2_2 nb11 vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
+xng20 g2 nb8 kg2_0 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack in input order; with its mirror, the rising edge charges three inner nodes whichever input switches
+xng21 kg2_0 nb9 kg2_1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng22 kg2_1 nb10 kg2_2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng23 kg2_2 nb11 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng2r0 g2 nb11 kg2r_0 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ the same stack in reverse order, half width each, so no input is faster by its place
+xng2r1 kg2r_0 nb10 kg2r_1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
+xng2r2 kg2r_1 nb9 kg2r_2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
+xng2r3 kg2r_2 nb8 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
 xpg20 g2 nb8 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
 xpg21 g2 nb9 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
 xpg22 g2 nb10 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
@@ -145,10 +157,14 @@ xn1_15a nb15 in15 m1_15 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u
 xn1_15b m1_15 e1_3 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stack
 xp1_15a nb15 in15 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ falling tap edge and update only
 xp1_15b nb15 e1_3 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ update only
-xng30 g3 nb12 kg3_0 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng31 kg3_0 nb13 kg3_1 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng32 kg3_1 nb14 kg3_2 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xng33 kg3_2 nb15 vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
+xng30 g3 nb12 kg3_0 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack in input order; with its mirror, the rising edge charges three inner nodes whichever input switches
+xng31 kg3_0 nb13 kg3_1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng32 kg3_1 nb14 kg3_2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng33 kg3_2 nb15 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xng3r0 g3 nb15 kg3r_0 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ the same stack in reverse order, half width each, so no input is faster by its place
+xng3r1 kg3r_0 nb14 kg3r_1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
+xng3r2 kg3r_1 nb13 kg3r_2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
+xng3r3 kg3r_2 nb12 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
 xpg30 g3 nb12 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
 xpg31 g3 nb13 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
 xpg32 g3 nb14 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
@@ -171,10 +187,14 @@ xn2_3a hb3 g3 m2_3 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4
 xn2_3b m2_3 e2_3 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stack
 xp2_3a hb3 g3 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ falling tap edge and update only
 xp2_3b hb3 e2_3 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ update only
-xntree0 tree hb0 ktree_0 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xntree1 ktree_0 hb1 ktree_1 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xntree2 ktree_1 hb2 ktree_2 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
-xntree3 ktree_2 hb3 vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stack, falling tap edge and update only
+xntree0 tree hb0 ktree_0 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack in input order; with its mirror, the rising edge charges three inner nodes whichever input switches
+xntree1 ktree_0 hb1 ktree_1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xntree2 ktree_1 hb2 ktree_2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xntree3 ktree_2 hb3 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack, falling tap edge and update only
+xntreer0 tree hb3 ktreer_0 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ the same stack in reverse order, half width each, so no input is faster by its place
+xntreer1 ktreer_0 hb2 ktreer_1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
+xntreer2 ktreer_1 hb1 ktreer_2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
+xntreer3 ktreer_2 hb0 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror stack
 xptree0 tree hb0 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
 xptree1 tree hb1 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread
 xptree2 tree hb2 vddd vddd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.9 ps: sigma_vt 4.0 mV on a 50 ps rise, long l for the length spread

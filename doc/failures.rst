@@ -83,6 +83,16 @@ Starved lock windows that do not track
    flip-flop's setup time narrows its own side, gave +-35 ps at typical but an empty window at slow
    and +-90 ps at fast. Neither tracks the line, and the fixed window is kept.
 
+Drawn taps unequal
+   On the drawn line at typical the tap spacing ran from 286 to 330 ps, 3.0 LSB of integral error
+   peak to peak. Neighbouring tap tracks sat 0.6 um apart in a channel of four tracks, so every
+   other stage had a neighbour switching the other way beside it, and the last stage drove only
+   5.1 and 5.7 fF of wire against 6.5 to 8.5 fF elsewhere, so it was 20 ps fast. The tap tracks
+   are now 1.2 um apart, the last stage's wires as long as those of the stage before, and its
+   dummy loads larger; the complementary taps, with the longer wires, carry smaller dummies.
+   Spacing 298 to 325 ps at the tap buffers, 2.2 LSB peak to peak. The extra wire moved the start
+   delay of the line alone at slow_1p08V_85C from 2.05 to 2.18 ns (limit 2.25).
+
 Branches
 --------
 
@@ -197,6 +207,23 @@ Stage shares from node crossings
    Splitting a path's spread by the differences between node crossings put 4.1 ps on outdrv, but
    a run with mismatch in outdrv alone gave 1.9 ps. The rest was the spread of the branch clock's
    edge. Shares are attributed by switching a block's mismatch off.
+
+Mux input place in its NAND stacks
+   With every segment at fine code 0 on the drawn line at typical, the branch's phase rose by
+   0, 0.6, 1.2 and 1.5 LSB over the four inputs of each level-1 group and by about 0.5 LSB from one
+   group to the next, 4.5 LSB peak to peak with the line's own 3 LSB. The level-1 and level-2
+   NAND gates pulled down through stacks of four, so the rising edge of their output also charged
+   the inner nodes above the input that switched, one more for each place down the stack. Each
+   stack is now two stacks at half width in opposite orders, which charge three inner nodes
+   whichever input switches; the same run then followed the tap buffers' own spacing within
+   0.5 LSB.
+
+Interpolator A and B slices unequal
+   On ideal taps 312.5 ps apart the interpolator's all-B edge came 294.6 ps after its all-A edge,
+   and the step from code 15 to the next segment's code 0 was 1.64 LSB (dnl_max 0.906 in the
+   macro). x's fall kicks tb through the gates of the A enables, and the min-size inverter that
+   makes tb let it dip. Its inverters at 0.3/0.6 um bring the gap to 303 ps. The rest of the bow,
+   fine steps from 1.19 down to 0.76 LSB, is the slices' current falling with x (R22, pending).
 
 Logic
 -----

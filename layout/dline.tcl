@@ -17,6 +17,11 @@ set wire 0.2
 set rail 0.5
 set via_end 0.15
 set track_pitch 0.6
+# tap tracks twice the bias pitch apart: at 0.6 um, neighbouring taps that switch in opposite
+# directions coupled so that every other stage was 10 to 20 ps slower
+set middle_pitch 1.2
+# pairs of nets: the first one's middle track is drawn at least as long as the second one's
+set matched_wires {p8 p7 p0 p15}
 set outer_pitch 1.2
 set track_gap 0.8
 set track_min 1.0
@@ -567,7 +572,7 @@ proc label_at {shape label} {
 # rows along y from the bottom channel up; n_lo bottom at 0. the bias tracks fill the rows
 # between the bias tile's outer rows, and the middle channel grows if they do not fit
 proc tier_spans {middle_tracks bias_tracks} {
-    global height tier_gap channel_clearance track_pitch
+    global height tier_gap channel_clearance track_pitch middle_pitch
     set spans [dict create]
     set y 0.0
     dict set spans n_lo [list $y [set y [expr {$y + [dict get $height n_lo]}]]]
@@ -575,7 +580,7 @@ proc tier_spans {middle_tracks bias_tracks} {
     set y [expr {$y + $tier_gap}]
     dict set spans n_hi [list $y [set y [expr {$y + [dict get $height n_hi]}]]]
     set middle_base [expr {$y + $channel_clearance}]
-    set y [expr {$middle_base + max(0, $middle_tracks - 1) * $track_pitch + $channel_clearance}]
+    set y [expr {$middle_base + max(0, $middle_tracks - 1) * $middle_pitch + $channel_clearance}]
     set bias_top [expr {$bias_base + max(0, $bias_tracks - 1) * $track_pitch + $channel_clearance}]
     set y [expr {max($y, $bias_top - [dict get $height p_lo] - $tier_gap)}]
     dict set spans p_lo [list $y [set y [expr {$y + [dict get $height p_lo]}]]]
@@ -743,7 +748,7 @@ proc owner_tier {name} {
 }
 
 proc plan_tracks {routed} {
-    global risers sides_of track_gap track_min riser_clearance complements
+    global risers sides_of track_gap track_min riser_clearance complements matched_wires
     set sides_of [dict create]
     set xs_of [dict create]
     foreach pin $routed {
@@ -792,6 +797,18 @@ proc plan_tracks {routed} {
                 dict set spans $net [list [expr {min($left, $px)}] [expr {max($right, $px)}]]
             }
         }
+        # the last stage's outputs have no next stage, so their wires are drawn as long as those of
+        # the stage before, to the left, and every tap sees about the same wire
+        foreach {net like} $matched_wires {
+            if {[dict exists $spans $net] && [dict exists $spans $like]} {
+                lassign [dict get $spans $net] left right
+                lassign [dict get $spans $like] like_left like_right
+                set short [expr {($like_right - $like_left) - ($right - $left)}]
+                if {$short > 0} {
+                    dict set spans $net [list [expr {$left - $short}] $right]
+                }
+            }
+        }
         dict for {net span} $spans {
             lassign $span left right
             if {$right - $left < $track_min} {
@@ -819,11 +836,11 @@ set top_base [expr {$p_top + $channel_clearance}]
 set bottom_base [expr {-$channel_clearance}]
 
 proc track_y {side net} {
-    global tracks top_base middle_base bias_base bottom_base track_pitch outer_pitch
+    global tracks top_base middle_base bias_base bottom_base track_pitch outer_pitch middle_pitch
     set index [lindex [dict get $tracks $side $net] 0]
     switch $side {
         top {return [expr {$top_base + $index * $outer_pitch}]}
-        middle {return [expr {$middle_base + $index * $track_pitch}]}
+        middle {return [expr {$middle_base + $index * $middle_pitch}]}
         bias {return [expr {$bias_base + $index * $track_pitch}]}
         bottom {return [expr {$bottom_base - $index * $outer_pitch}]}
     }
