@@ -224,6 +224,17 @@ Interpolator A and B slices unequal
    macro). x's fall kicks tb through the gates of the A enables, and the min-size inverter that
    makes tb let it dip. Its inverters at 0.3/0.6 um bring the gap to 303 ps. The rest of the bow,
    fine steps from 1.19 down to 0.76 LSB, is the slices' current falling with x (R22, pending).
+   With this and the line's balanced taps, ``dnl`` at typical read +0.11 and -0.23 LSB.
+
+Code-dependent phase error of about 3 LSB at typical
+   In the CI run of the revision before this one, ``top`` at typical counted one code fault:
+   after the calibration on the held first code, the edges of the other codes came 2 to 3.6 LSB
+   from their codes, and one 4.03 LSB against the 4 LSB tolerance. The error followed the
+   segment: runs of all sixteen segments at one fine code on the line with both branches found the
+   mux's place-dependent delay and the drawn line's uneven taps (the two entries above, and
+   "Drawn taps unequal"). After both fixes and the interpolator's stronger enables, ``top`` at
+   typical (``signoff sim``, schematic branches on the extracted line) counted no fault, with every
+   settled edge within 1.63 LSB of its code.
 
 Logic
 -----
@@ -315,16 +326,6 @@ Open failures
 -------------
 
 These were found by the benches and are not mended yet. Each stands in ``signoff/pending``.
-
-Code-dependent phase error of about 3 LSB at typical
-   In the CI run of this revision, ``top`` at typical counted one code fault: after the calibration
-   on the held first code, the edges of every other code came 2 to 3.6 LSB from their codes on
-   branch 1 and 0.3 to 3.7 LSB on branch 2, and one reached 4.03 LSB against the 4 LSB tolerance.
-   The error follows the code, not the time, so it is not the loop moving. A run of the same
-   circuits whose lock search differed by 0.03 mV of vctl counted none. The cause is not found.
-   One candidate is the drawn line, whose complementary taps (P9 to P15, ref) carry 8.0 to 8.5 fF
-   of wiring against about 7 fF on the others, which the schematic's equal dummies do not balance.
-   ``function_typical``, met before, is missed.
 
 Loop gain uneven over the corners
    On the drawn line the loop gain is 0.29 at typical, 0.08 at slow_1p08V_85C, 0.12 at

@@ -44,7 +44,9 @@ SWEEP_SPREAD = 3e-12
 # a step of 0.5 V in 100 ps into the bias stopped a 20 ps run on 'timestep too small'
 SWEEP_RAMP = 500e-12
 # lock points of the line bench on the drawn line at each corner; a mismatch sample moves its own by a few mV
-LOCK_HINTS = {"typ_1p20V_27C": 0.524, "slow_1p08V_85C": 0.882, "slow_1p08V_m40C": 0.892, "fast_1p32V_m40C": 0.477}
+LOCK_HINTS = {"typ_1p20V_27C": 0.524, "slow_1p08V_85C": 0.882, "slow_1p08V_m40C": 0.892, "fast_1p32V_m40C": 0.477,
+              # a crossed corner, outside CI, where the line is still short of T/2 at the sweep's lowest level
+              "fast_1p08V_85C": 0.36}
 HINT_SPAN = 0.06
 # the pump's slope is read after its switches have settled, and before vctl moves by more than 10 mV
 PUMP_WINDOW = (0.3e-9, 1.3e-9)
