@@ -290,8 +290,11 @@ let delay[1] = goal/nline
 let delay[2] = goal/nline
 let delay[3] = goal/nline
 let delay[4] = t1 - tp0
-let delay[5] = t2 - t1
-let delay[6] = t3 - t2
+* the mux's tree node rises slowly into an output inverter whose threshold is below half the
+* supply, so at fast its output crosses half the supply before the tree does; the two stages
+* share their summed delay
+let delay[5] = (t3 - t1)/2
+let delay[6] = (t3 - t1)/2
 let delay[7] = t4 - t3
 let delay[8] = t5 - t4
 let delay[9] = t6 - t5
