@@ -328,17 +328,21 @@ Open failures
 These were found by the benches and are not mended yet. Each stands in ``signoff/pending``.
 
 Loop gain uneven over the corners
-   On the drawn line the loop gain is 0.29 at typical, 0.08 at slow_1p08V_85C, 0.12 at
-   slow_1p08V_m40C and 0.52 at fast, because typical and fast lock near the replica's threshold
-   and the slow corners near the bias trip point, where the pump's up and down differ by 11 %. The
-   loop overshoots 4.6 LSB at typical and 35 LSB at fast in the wake-up run, and still drifts at
-   the slow corners after 190 ns. The pump current does not track the line yet.
+   On the drawn line with its balanced tap wiring the loop gain is 0.28 at typical, 0.055 at
+   slow_1p08V_85C, 0.10 at slow_1p08V_m40C and 0.52 at fast, because typical and fast lock near
+   the replica's threshold and the slow corners at 0.88 to 0.89 V, near the bias trip point. At
+   typical the wake-up now overshoots 0.74 LSB and every lock row is met; at fast it overshoots
+   35 LSB, and at the slow corners the loop still drifts when the run ends. The balanced wiring
+   made the line about 6 % slower, which moved the slow corners' lock point up by 0.06 to 0.1 V.
+   The pump current does not track the line yet.
 
 Branch skew at equal codes
    After the branch path was sized for mismatch, 20 samples at typical gave worst skews of -29.3
-   to +22.0 ps, so -60.3 to +44.4 ps at three sigma against +-40 ps. Each segment's skew has a
-   sigma of about 9 ps. The tap buffer's input, halved for the line's speed, has about 11 mV of
-   threshold spread, 5 to 6 ps at the lock slope against its 2 ps share.
+   to +22.0 ps, so -60.3 to +44.4 ps at three sigma against +-40 ps. With the mirrored mux stacks
+   and the balanced line the same 20 samples gave -30.0 to +41.8 ps, mean -3.4 ps and sigma
+   21.3 ps, so -67.4 to +60.6 ps at three sigma. Each segment's skew has a sigma of about 9 ps. The
+   tap buffer's input, halved for the line's speed, has about 11 mV of threshold spread, 5 to 6 ps
+   at the lock slope against its 2 ps share.
 
 ctrl power doubled
    Loading by the step's sign needs a captured code and two XOR parts in each branch register, so

@@ -5,7 +5,7 @@ IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V). From two 8-bit codes it makes two 
 and S2, whose phases step by 360°/256 (19.53 ps). One delay-locked line of current-starved
 differential stages gives sixteen taps 312.5 ps apart, shared by both branches. Each branch buffers
 the sixteen taps, selects taps k and k+1 with two multiplexers (static NAND trees on a one-hot
-decode of the four MSBs), and interpolates between them with sixteen inverter slices on the four
+decode of the four MSBs, their pull-down stacks mirrored), and interpolates between them with sixteen inverter slices on the four
 LSBs. The line (dline) is drawn in Magic, and every macro bench simulates its extracted netlist. A SystemVerilog block
 sequences wake-up and loads each branch's code once per output cycle, on the rising edge of the
 passed pulse. A step below zero reaches the selects at once and any other change on the pulse's
@@ -28,32 +28,44 @@ up with the change.
 ## Results
 
 Every figure below comes from the one `make test` that `.ci/run` made on a clean clone of commit
-0fe285f, whose circuits are this revision's. dline is drawn, and every macro bench simulates its extracted netlist
-(capacitance only); every other analog block is its transistor-level schematic, and ctrl runs
-through d_cosim with its output delays from the kit's Liberty at that corner in ``top`` (the
-``lock`` deck keeps the typical delays at every corner). No model exists yet. The verdicts were SIGNOFF PASS for `signoff/dline.toml` and
-SIGNOFF FAIL for `signoff/ronphase.toml`: `startup` is met, `function_typical`, met before, is
-missed by one edge, and every other row stands in `signoff/pending` with its reason.
+e429f1d, whose circuits are this revision's; the jitter deck changed after it (see below). dline is
+drawn, and every macro bench simulates its extracted netlist (capacitance only); every other analog
+block is its transistor-level schematic, and ctrl runs through d_cosim with its output delays from
+the kit's Liberty at that corner in ``top`` (the ``lock`` deck keeps the typical delays at every
+corner). No model exists yet. The verdicts were SIGNOFF PASS for `signoff/dline.toml` and SIGNOFF
+OPEN for `signoff/ronphase.toml`: `function_typical` and `startup` are met, and every other row
+stands in `signoff/pending` with its reason.
 
 | row | limit | typical | slow 85 C | slow -40 C | fast -40 C | met |
 |---|---|---|---|---|---|---|
-| function_typical, code faults | 0 | 1 (one edge 4.03 LSB from its code) | | | | no, met before |
-| function_corners, code faults | 0 | 1 (one edge 4.03 LSB from its code) | 11 | 16 | 8 | no |
-| power (mW) | 1.2 | 2.060 (analog 1.308, ctrl 0.751) | | | | no |
-| dnl_max (LSB) | 0.8 | 0.906 | 2.274 | 1.883 | 0.314 | no |
-| dnl_min (LSB) | -0.8 | -0.215 | -8.124 | -2.655 | -0.298 | no |
-| static_phase_error (ps) | 10 | 6.67 | loop still drifting (3.4 LSB over its last cycles) | still drifting (8.6 LSB) | 13.57 | no |
-| wakeup_time (ns) | 200 | 110.2 | 130.2 | no READY | 120.2 | no |
-| wakeup_phase (LSB) | 1 | 10.83 | 25.03 | no READY | 0.11 | no |
-| startup (ns) | 2.25 | 1.274 | 2.040 | 1.992 | 0.832 | yes |
-| loop_stability (LSB) | 1 | 4.55 | 0.16 | 5.63 | 35.41 | no |
-| branch_skew (ps), mean ± 3σ | ±40 | -8.0 ± 52.4 over 20 samples (-60.3 to +44.4) | | | | no |
-| jitter (ps rms, stretch, estimate from .noise) | 2 | 4.77 | 2.45 | 2.42 | 5.30 | no |
-| pd_current (µA, stretch, at 85 C) | 1 | | | | 39.2 (ctrl 3.3) | no |
+| function_typical, code faults | 0 | 0 (every settled edge within 1.75 LSB of its code) | | | | yes |
+| function_corners, code faults | 0 | 0 | 19 | 29 | 2 (two edges 4.2 and 4.3 LSB off) | no |
+| power (mW) | 1.2 | 2.084 (analog 1.333, ctrl 0.750) | | | | no |
+| dnl_max (LSB) | 0.8 | 0.139 | 0.724 | no value (no edge on the first step) | 0.294 | no |
+| dnl_min (LSB) | -0.8 | -0.229 | -2.694 | no value | -0.360 | no |
+| static_phase_error (ps) | 10 | 6.93 | loop still drifting (2.3 LSB over its last cycles) | still drifting (7.7 LSB) | 4.96 | no |
+| wakeup_time (ns) | 200 | 115.2 | no READY | no READY | 100.2 | no |
+| wakeup_phase (LSB) | 1 | 0.72 | no READY | no READY | 0.11 | no |
+| startup (ns) | 2.25 | 1.355 | 2.170 | 2.120 | 0.883 | yes |
+| loop_stability (LSB) | 1 | 0.74 | 24.51 | 37.76 | 35.43 | no |
+| branch_skew (ps), mean ± 3σ | ±40 | -3.4 ± 64.0 over 20 samples (-67.4 to +60.6) | | | | no |
+| jitter (ps rms, stretch, estimate from .noise) | 2 | 4.40 | 2.40 | 1.60 | no value (5.09 after the deck's change, signoff sim) | no |
+| pd_current (µA, stretch, at 85 C) | 1 | | | | 5.21 (ctrl 3.33) | no |
 
-`startup` of `dline.toml`, on the drawn line alone with its real tap loads, read 1.293 ns at typical, 2.050 ns at slow_1p08V_85C, 2.003 ns at slow_1p08V_m40C and 0.844 ns at fast_1p32V_m40C (extracted, limit 2.25 ns).
-dline measures 219.6 x 16.3 µm (3571 µm²), with about 7 fF of wiring on each tap
-(`make layout-wiring`). Its picture is `doc/dline_layout.png`.
+At typical every row of the lock bench is now inside its limit; the slow corners lock at a vctl
+within 0.2 V of the rail, at the bias trip point, and have not settled when the run ends. The jitter
+deck at fast_1p32V_m40C gave no value in that run, because the mux's tree node and its output
+inverter crossed half the supply in the other order; the deck now shares their summed delay, and
+`signoff sim` of that bench at fast read 5.09 ps. A second `.ci/run` on the commit with that change
+was made; its verdict is in the closing record of this revision, not here.
+
+`startup` of `dline.toml`, on the drawn line alone with its real tap loads, read 1.374 ns at
+typical, 2.185 ns at slow_1p08V_85C, 2.133 ns at slow_1p08V_m40C and 0.897 ns at fast_1p32V_m40C.
+dline measures 221.3 x 18.1 µm (3997 µm²), with 6.1 to 8.7 fF of wiring on each tap
+(`make layout-wiring`). Its picture is `doc/dline_layout.png`. Its tap tracks are 1.2 µm apart and
+the last stage's wires as long as those of the stage before, so the taps at typical lie within
+2.2 LSB peak to peak of a straight line (3.1 LSB before); the mux's stacks are mirrored, so the
+branch follows the taps' spacing (`doc/failures.rst`).
 
 The ``line`` bench (run in CI by `dline.toml`; the ``pump`` bench has no row and runs only by hand)
 steps vctl through seven levels in one run of the line with its real tap loads
@@ -68,29 +80,31 @@ uses reltol 3e-3.
 
 Outside CI, `signoff run signoff/crossed/ronphase_ctrl_load.toml` (ctrl's synthesised netlist on
 kit-cell transistors, six loads of branch 1 across P4's rising edge) gave SIGNOFF PASS with no mixed
-load at typical and at slow_1p08V_85C. The ``line`` and ``pump`` benches of `signoff/crossed/ronphase_crossed.toml` ran once at its
-crossed corners, on the extracted line (`signoff sim`, after the CI run). At fast_1p08V_85C the
-line is shorter than T/2 even at the lowest level of the sweep (2.33 ns at vctl 0.38 V), so its
-lock vctl lies below the sweep and near the bottom of the pump's matched range (0.18 to 0.78 V).
-At slow_1p32V_m40C and at typical with slow and with fast passives the start delay is 1.22, 1.29
-and 1.29 ns and the lock vctl 0.663, 0.539 and 0.460 V. The pump's worst mismatch in its matched
-range is 2.65 to 2.81 % at all four. ``top`` was not run at these corners.
+load at typical and at slow_1p08V_85C (run before this revision's analog changes; ctrl is unchanged). ``top`` of
+`signoff/crossed/ronphase_crossed.toml` ran once at each of its crossed corners with this revision's
+circuits (`signoff sim`): no code fault at slow_1p32V_m40C, at fast_1p08V_85C and at typical with
+slow and with fast passives. At fast_1p08V_85C the line is shorter than T/2 even at the lowest
+level of the sweep (2.48 ns at vctl 0.38 V); its lock search starts from a hint below the sweep and
+finds 0.377 V, near the bottom of the pump's matched range, so the ``line`` bench, whose sweep has no
+hint, fails there. The ``line`` and ``pump`` benches at the crossed corners were run before the tap
+wiring changed (start delay 1.22, 1.29 and 1.29 ns and lock vctl 0.663, 0.539 and 0.460 V at the
+other three, pump mismatch 2.65 to 2.81 % at all four) and not again.
 
 Bench times in that CI run, as core-minutes of their run folders, with eight runs at once on an
 eight-core machine:
 
 | bench | core-minutes |
 |---|---|
-| skew | 164 (20 samples, about 8 minutes each) |
-| lock | 105 (four corners) |
-| top | 72 (four corners, with ctrl's transistor replay at typical) |
-| dnl | 52 (four corners) |
-| pdown | 22 |
-| jitter | 18 (four corners) |
-| line of `dline.toml` | 7 (four corners) |
+| skew | 152 (20 samples, about 7.5 minutes each) |
+| lock | 107 (four corners) |
+| top | 67 (four corners, with ctrl's transistor replay at typical) |
+| dnl | 53 (four corners) |
+| pdown | 19 |
+| jitter | 14 (four corners) |
+| line of `dline.toml` | 8 (four corners) |
 
-`.ci/run` printed 440.2 simulation core-minutes against the 240 that the project allows, and a
-wall time of 69 minutes.
+`.ci/run` printed 418.7 simulation core-minutes against the 240 that the project allows, and a
+wall time of 67 minutes.
 
 ## Commands
 
