@@ -28,13 +28,14 @@ up with the change.
 ## Results
 
 Every figure below comes from the one `make test` that `.ci/run` made on a clean clone of commit
-e429f1d, whose circuits are this revision's; the jitter deck changed after it (see below). dline is
-drawn, and every macro bench simulates its extracted netlist (capacitance only); every other analog
-block is its transistor-level schematic, and ctrl runs through d_cosim with its output delays from
-the kit's Liberty at that corner in ``top`` (the ``lock`` deck keeps the typical delays at every
-corner). No model exists yet. The verdicts were SIGNOFF PASS for `signoff/dline.toml` and SIGNOFF
-OPEN for `signoff/ronphase.toml`: `function_typical` and `startup` are met, and every other row
-stands in `signoff/pending` with its reason.
+b17334e, whose circuits are this revision's (a run of the commit before it, e429f1d, gave the same
+figures except jitter, whose deck changed between them). dline is drawn, and every macro bench
+simulates its extracted netlist (capacitance only); every other analog block is its transistor-level
+schematic, and ctrl runs through d_cosim with its output delays from the kit's Liberty at that
+corner in ``top`` (the ``lock`` deck keeps the typical delays at every corner). No model exists
+yet. The verdicts were SIGNOFF PASS for `signoff/dline.toml` and SIGNOFF OPEN for
+`signoff/ronphase.toml`: `function_typical` and `startup` are met, and every other row stands in
+`signoff/pending` with its reason.
 
 | row | limit | typical | slow 85 C | slow -40 C | fast -40 C | met |
 |---|---|---|---|---|---|---|
@@ -49,15 +50,14 @@ stands in `signoff/pending` with its reason.
 | startup (ns) | 2.25 | 1.355 | 2.170 | 2.120 | 0.883 | yes |
 | loop_stability (LSB) | 1 | 0.74 | 24.51 | 37.76 | 35.43 | no |
 | branch_skew (ps), mean ± 3σ | ±40 | -3.4 ± 64.0 over 20 samples (-67.4 to +60.6) | | | | no |
-| jitter (ps rms, stretch, estimate from .noise) | 2 | 4.40 | 2.40 | 1.60 | no value (5.09 after the deck's change, signoff sim) | no |
+| jitter (ps rms, stretch, estimate from .noise) | 2 | 4.38 | 2.30 | 1.50 | 5.09 | no |
 | pd_current (µA, stretch, at 85 C) | 1 | | | | 5.21 (ctrl 3.33) | no |
 
 At typical every row of the lock bench is now inside its limit; the slow corners lock at a vctl
 within 0.2 V of the rail, at the bias trip point, and have not settled when the run ends. The jitter
-deck at fast_1p32V_m40C gave no value in that run, because the mux's tree node and its output
-inverter crossed half the supply in the other order; the deck now shares their summed delay, and
-`signoff sim` of that bench at fast read 5.09 ps. A second `.ci/run` on the commit with that change
-was made; its verdict is in the closing record of this revision, not here.
+deck now shares the summed delay of the mux's tree node and its output inverter, which at fast
+cross half the supply in the other order; the run of e429f1d, before that change, gave no jitter at
+fast.
 
 `startup` of `dline.toml`, on the drawn line alone with its real tap loads, read 1.374 ns at
 typical, 2.185 ns at slow_1p08V_85C, 2.133 ns at slow_1p08V_m40C and 0.897 ns at fast_1p32V_m40C.
@@ -90,7 +90,7 @@ hint, fails there. The ``line`` and ``pump`` benches at the crossed corners were
 wiring changed (start delay 1.22, 1.29 and 1.29 ns and lock vctl 0.663, 0.539 and 0.460 V at the
 other three, pump mismatch 2.65 to 2.81 % at all four) and not again.
 
-Bench times in that CI run, as core-minutes of their run folders, with eight runs at once on an
+Bench times in the CI run of e429f1d, as core-minutes of their run folders, with eight runs at once on an
 eight-core machine:
 
 | bench | core-minutes |
@@ -103,8 +103,9 @@ eight-core machine:
 | jitter | 14 (four corners) |
 | line of `dline.toml` | 8 (four corners) |
 
-`.ci/run` printed 418.7 simulation core-minutes against the 240 that the project allows, and a
-wall time of 67 minutes.
+`.ci/run` printed 429.5 simulation core-minutes against the 240 that the project allows, and a
+wall time of 70 minutes (418.7 and 67 minutes in the run of e429f1d, whose bench times are
+above; the two runs differ in the machine's load, not in what they simulate, except jitter).
 
 ## Commands
 
