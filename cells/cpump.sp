@@ -17,8 +17,8 @@ xcl_nb clampb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 xclamp vctl clampb vdda vdda sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ charges the filter within one cycle
 
 * reference current from vctl, a copy of the rbias input
-xref bp vctl nr vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ same as rbias, so icp tracks the line current
-xrr nr ns vss rhigh w=0.5u l=4.4u $ same as rbias
+xref bp vctl nr vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ same as rbias, so icp tracks the line current
+xrr nr ns vss rhigh w=0.5u l=2.9u $ three times the rbias resistor, which keeps the matched range above the slow lock points
 xrs ns pdb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xbp bp bp vdda vdda sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ unit of the up mirror, long for output resistance and wide for headroom
 xbpoff bp pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -26,12 +26,20 @@ xpm bt bp vdda vdda sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xbt bt bt vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ tail bias of both amplifiers
 xbtoff bt pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* replica of one up and one down unit at vctl; an amplifier sets the down gate bn so that the replica's
-* middle node sits at vctl, so up and down match at the vctl of the moment
-xru ru bp vdda vdda sg13_lv_pmos w=2u l=1u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two half units
-xrus rep vss ru vdda sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u $ a quarter of xsu, always on, so the replica sees the same drop
-xrds rep vdda rd vss sg13_lv_nmos w=0.375u l=0.13u ad=0.128p as=0.128p pd=1.5u ps=1.5u $ a quarter of xsd, always on
-xrd rd bn vss vss sg13_lv_nmos w=0.5u l=1u m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two half units
+* down mirror
+* two thirds of the down current follow bp through this diode at once, so a large step of vctl leaves only
+* the trimmed third behind the slow bn; with all of it on bn the fast corner overshot 35 LSB on wake-up
+xfp bnf bp vdda vdda sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one half unit
+xfn bnf bnf vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one half unit
+xfnoff bnf pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* replica of three up and three down half units at vctl; an amplifier sets the trim gate bn so that the
+* replica's middle node sits at vctl, so up and down match at the vctl of the moment
+xru ru bp vdda vdda sg13_lv_pmos w=2u l=1u m=3 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ three half units
+xrus rep vss ru vdda sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ half of xsu, always on, so the replica sees the same drop
+xrds rep vdda rd vss sg13_lv_nmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u $ half of xsd, always on
+xrdf rd bnf vss vss sg13_lv_nmos w=0.5u l=1u m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two half units on the mirror
+xrd rd bn vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one trimmed half unit
 xea em rep et vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ replica side, diode load
 xeb bn vctl et vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xec em em vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -41,21 +49,22 @@ xcc bn vss cap_cmim w=20u l=20u $ about 0.6 pF, the loop's dominant pole
 xbnoff bn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * up source, always on, steered to the filter while up and to the held copy otherwise
-xiu su bp vdda vdda sg13_lv_pmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ eight half units, sets the loop gain; one device width for every ratio
-xiua sua bp vdda vdda sg13_lv_pmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ eight more while acq, twice in all
+xiu su bp vdda vdda sg13_lv_pmos w=2u l=1u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ six half units, sets the loop gain; one device width for every ratio
+xiua sua bp vdda vdda sg13_lv_pmos w=2u l=1u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two more while acq, so the acquisition gain stays below 0.8 at fast
 xsua su acqb sua vdda sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ static while acq, wide for little drop
 xsu vctl upb su vdda sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ wide, so the source keeps its headroom
 xsuh vhold up su vdda sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ equal to xsu, so su stays put as the current moves
 
 * down source, the same
-xid sd bn vss vss sg13_lv_nmos w=0.5u l=1u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ eight half units
-xida sda bn vss vss sg13_lv_nmos w=0.5u l=1u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ eight more while acq
+xidf sd bnf vss vss sg13_lv_nmos w=0.5u l=1u m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ four half units on the mirror
+xid sd bn vss vss sg13_lv_nmos w=0.5u l=1u m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two trimmed, the range for the mirror's error
+xida sda bnf vss vss sg13_lv_nmos w=0.5u l=1u m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two more while acq, on the mirror, so the descent from the rail is quick
 xsda sd acq sda vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ static while acq
 xsd vctl dnd sd vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xsdh vhold dnb sd vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * held copy of vctl, a follower that takes the difference of the idle currents
-xfa fm vctl ft vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ nmos pair; the lock points lie between 0.43 and 0.66 V
+xfa fm vctl ft vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ nmos pair; the lock points lie between 0.40 and 0.63 V
 xfb vhold vhold ft vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xfc fm fm vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xfd vhold fm vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -72,6 +81,7 @@ cw3 sua vss 1f
 cw4 sda vss 1f
 cw5 bp vss 3f
 cw6 bn vss 3f
+cw11 bnf vss 3f
 cw8 rep vss 1f
 cw9 ru vss 1f
 cw10 rd vss 1f

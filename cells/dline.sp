@@ -19,8 +19,8 @@ xdn_s0p vss s0p vss vss sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u
 xdp_s0p vdda s0p vdda vdda sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xdn_ref vss ref vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ two tapbuf inputs
 xdp_ref vdda ref vdda vdda sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xdn_p0 vss p0 vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ next stage input, pfd and lockdet inputs, and the shorter wire of the last stage: p0 rose 15 ps early at typical with 1.0/2.0 on the drawn line
-xdp_p0 vdda p0 vdda vdda sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdn_p0 vss p0 vss vss sg13_lv_nmos w=1.8u l=0.13u ad=0.612p as=0.612p pd=4.28u ps=4.28u $ next stage input, pfd and lockdet inputs, and the shorter wire of the last stage: p0 rose 15 ps early at typical with 1.0/2.0 on the drawn line
+xdp_p0 vdda p0 vdda vdda sg13_lv_pmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
 xdn_p1 vss p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ pfd and lockdet inputs
 xdp_p1 vdda p1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xdn_p2 vss p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ pfd and lockdet inputs
@@ -35,8 +35,8 @@ xdn_p6 vss p6 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xdp_p6 vdda p6 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xdn_p7 vss p7 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ pfd and lockdet inputs
 xdp_p7 vdda p7 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xdn_p8 vss p8 vss vss sg13_lv_nmos w=1.35u l=0.13u ad=0.459p as=0.459p pd=3.38u ps=3.38u $ next stage input, and the wire that the last stage does not drive: p8 rose 13 ps early at typical with 0.9/1.8 on the drawn line
-xdp_p8 vdda p8 vdda vdda sg13_lv_pmos w=2.7u l=0.13u ad=0.918p as=0.918p pd=6.08u ps=6.08u
+xdn_p8 vss p8 vss vss sg13_lv_nmos w=1.65u l=0.13u ad=0.561p as=0.561p pd=3.98u ps=3.98u $ next stage input, and the wire that the last stage does not drive: p8 rose 13 ps early at typical with 0.9/1.8 on the drawn line
+xdp_p8 vdda p8 vdda vdda sg13_lv_pmos w=3.3u l=0.13u ad=1.122p as=1.122p pd=7.28u ps=7.28u
 xdn_p9 vss p9 vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ pfd and lockdet inputs, less about 0.9 fF for the longer wire of a complement tap on the drawn line
 xdp_p9 vdda p9 vdda vdda sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xdn_p10 vss p10 vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ pfd and lockdet inputs, less about 0.9 fF for the longer wire of a complement tap on the drawn line

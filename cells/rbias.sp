@@ -5,15 +5,15 @@ xpdi_p pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 xpdi_n pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * vctl to head bias
-xnc vbp vctl nr vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ copied in cpump; wide, so the resistor sets most of the slope
-xrc nr ns vss rhigh w=0.5u l=4.4u $ about 12k
+xnc vbp vctl nr vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ copied in cpump; long, which lifts the lock points of the hot corners more than those of the cold ones
+xrc nr ns vss rhigh w=0.5u l=0.9u $ about 3k, so the replica current keeps rising up to the knee at slow
 xnsw ns pdb vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ wide so it adds little drop
-xpd vbp vbp vdda vdda sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u $ a ninth of a head
+xpd vbp vbp vdda vdda sg13_lv_pmos w=1.33u l=0.13u ad=0.4522p as=0.4522p pd=3.34u ps=3.34u $ a sixth of a head, so the larger replica current keeps vbp fast under the wider heads
 xpoff vbp pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * head bias to tail bias
-xpm vbn vbp vdda vdda sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u $ twice the reference, so vbn settles within a cycle
-xnd vbn vbn vss vss sg13_lv_nmos w=0.53u l=0.2u ad=0.18p as=0.18p pd=1.74u ps=1.74u $ a tail is 4.5x, so with xpm at twice the reference the tails carry 9x
+xpm vbn vbp vdda vdda sg13_lv_pmos w=2.66u l=0.13u ad=0.9044p as=0.9044p pd=6u ps=6u $ twice the reference, so vbn settles within a cycle
+xnd vbn vbn vss vss sg13_lv_nmos w=1.6u l=0.2u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ a tail is 3x, so with xpm at twice the reference the tails carry 6x
 xnoff vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * knee near the top of vctl

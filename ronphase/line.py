@@ -33,8 +33,9 @@ CLOCK_START = macro.NEAR_LOCK_CLOCK_START
 LINE_VECTORS = ["v(ref)", "v(xline.s0p)", "v(p4)", "v(p8)"]
 # the tuning curve rises through these vctl levels to the reset rail, because the bias settles faster
 # towards more current; the first level is held longer, as the line's first edges after the operating
-# point come early
-SWEEP_LEVELS = (0.38, 0.44, 0.5, 0.56, 0.63, 0.72)
+# point come early. The levels at 0.8 and 0.9 V lie below the knee at slow and show the shortest delay
+# that the curve itself reaches there
+SWEEP_LEVELS = (0.32, 0.38, 0.44, 0.5, 0.56, 0.63, 0.72, 0.8, 0.9)
 SWEEP_FIRST_HOLD = 6.5
 SWEEP_HOLD = 5.6
 SWEEP_SETTLE = 2.8
@@ -44,9 +45,9 @@ SWEEP_SPREAD = 3e-12
 # a step of 0.5 V in 100 ps into the bias stopped a 20 ps run on 'timestep too small'
 SWEEP_RAMP = 500e-12
 # lock points of the line bench on the drawn line at each corner; a mismatch sample moves its own by a few mV
-LOCK_HINTS = {"typ_1p20V_27C": 0.524, "slow_1p08V_85C": 0.882, "slow_1p08V_m40C": 0.892, "fast_1p32V_m40C": 0.477,
-              # a crossed corner, outside CI, where the line is still short of T/2 at the sweep's lowest level
-              "fast_1p08V_85C": 0.36}
+LOCK_HINTS = {"typ_1p20V_27C": 0.489, "slow_1p08V_85C": 0.584, "slow_1p08V_m40C": 0.626, "fast_1p32V_m40C": 0.446,
+              # a crossed corner, outside CI
+              "fast_1p08V_85C": 0.405}
 HINT_SPAN = 0.06
 # the pump's slope is read after its switches have settled, and before vctl moves by more than 10 mV
 PUMP_WINDOW = (0.3e-9, 1.3e-9)
