@@ -153,13 +153,14 @@ module ronphase_branch #(
     if (!load_clk) rise_enable = step[7];
 
   always_latch
-    if (!ready)        fall_enable = 1'b0;
-    else if (load_clk) fall_enable = captured != code;
+    if (!load_clk) fall_enable = !step[7] && step != '0;
 
   assign rise_clk = load_clk & rise_enable;
-  assign fall_clk = load_clk | ~fall_enable;
+  assign fall_clk = load_clk & fall_enable;
 
-  always_ff @(posedge load_clk or negedge ready)
+  // only a step above zero reads captured, so captured loads on the rising edge of the fall
+  // part's own gated clock
+  always_ff @(posedge fall_clk or negedge ready)
     if (!ready) captured <= '0;
     else        captured <= next;
 
