@@ -82,7 +82,9 @@ xdut vdda vddd vss ckp ckn en ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph
 
 
 .options klu
-.tran 20p 190n
+* READY rises near 176 ns at slow_1p08V_85C, and the static error needs the loop settled to 0.05 LSB a
+* cycle over the last six cycles after it
+.tran 20p 230n
 .control
 set num_threads=1
 set wr_singlescale

@@ -90,6 +90,10 @@ rlq4_1 lq4_1 vss 1k
 rlq0_2 lq0_2 vss 1k
 rlq4_2 lq4_2 vss 1k
 
+* gmin stepping fails on the powered-down macro and took about 15 minutes before source stepping,
+* which converges alone in about 5
+.options gminsteps=0
+
 * four clock cycles after the start has settled
 .tran 50p 30n
 .meas tran idda avg i(vdda) from=10n to=30n
