@@ -114,9 +114,12 @@ in ``signoff/pending``.
      - The line could not reach T/2 at either slow corner: its fastest eight-stage delay was 3.04 ns
        at slow_1p08V_85C and 2.99 ns at slow_1p08V_m40C, and its start delay 3.1 ns.
      - high
-     - rbias has 0.13 um heads at nine times the replica and a trip point near the top of vctl that
-       takes vbn and vbp to the rails, and the tap buffer's input is about half its first area.
-       dline is drawn, and every macro bench simulates its extracted netlist.
+     - rbias has a trip point near the top of vctl that takes vbn and vbp to the rails, and the
+       tap buffer's input is about half its first area. dline is drawn, and every macro bench
+       simulates its extracted netlist. On the drawn line the curve went flat near 2.7 ns at slow,
+       so the stage switches are now 1.8/0.9 um with 8 um heads at six times the replica, and the
+       degeneration is about 3 kohm under a vctl device 2 um long. The extracted line reaches
+       1.96 and 1.98 ns at vctl 0.80 V at the slow corners and locks between 0.45 and 0.63 V.
      - ``line`` bench at every corner (start delay, tuning curve, lock vctl, Kdl), and ``startup``
        of ``dline.toml`` on the extracted line
    * - R12
@@ -133,8 +136,11 @@ in ``signoff/pending``.
      - The loop gain was 0.095 at typical and 0.24 at fast, and the fast loop overshot 2.1 LSB with
        the acquisition current.
      - high
-     - The loop filter is 0.95 pF. The pump current does not track the line yet, so K spans 0.08 to
-       0.52 on the drawn line over the corners.
+     - The loop filter is 0.95 pF. With the line's lock points between 0.45 and 0.63 V and the pump
+       at six half units (two more while acq), K is 0.17 to 0.54 over the corners (0.22 to 0.71
+       while acq). Two thirds of each down source follow a diode mirror of bp at once and the
+       replica amplifier trims the rest, so a large step of vctl no longer leaves the down current
+       behind (the fast wake-up had overshot 35 LSB).
      - ``line`` ``loop_gain`` at every corner, ``lock`` ``overshoot_lsb`` (pending)
    * - R14
      - The lock window did not track the line (-72 to +58 ps at typical, about ±150 ps at slow), so

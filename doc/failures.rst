@@ -56,9 +56,10 @@ Start delay measured on a power-up edge
 Bias flat in mid-range
    At slow_1p08V_85C the line stalled at 2.40 ns, because vbp bottomed at about 0.25 V once the
    vctl device entered triode against the diode. The heads became 0.13 um devices at nine times
-   the replica, and a trip point near the top of vctl now forces vbn and vbp to the rails. A first
-   trip circuit, a pair comparing vctl with VDDA, never tripped because its input pair sat in
-   triode at that common mode. A ratioed inverter replaced it.
+   the replica (six times since the entry "Slow corners locked through the knee"), and a trip
+   point near the top of vctl now forces vbn and vbp to the rails. A first trip circuit, a pair
+   comparing vctl with VDDA, never tripped because its input pair sat in triode at that common
+   mode. A ratioed inverter replaced it.
 
 Sweep levels read before they settled
    One period of settling after each vctl step left spreads of 20 to 130 ps on the steep part of
@@ -92,6 +93,36 @@ Drawn taps unequal
    dummy loads larger; the complementary taps, with the longer wires, carry smaller dummies.
    Spacing 298 to 325 ps at the tap buffers, 2.2 LSB peak to peak. The extra wire moved the start
    delay of the line alone at slow_1p08V_85C from 2.05 to 2.18 ns (limit 2.25).
+
+Slow corners locked through the knee
+   With two more sweep levels, at 0.80 and 0.90 V, the drawn line's tuning curve at
+   slow_1p08V_85C stayed at 2.69 to 2.71 ns from 0.72 to 0.90 V (2.86 to 2.90 ns at -40 C), so the
+   line reached T/2 only where the knee took vbn and vbp to the rails. The loop hunted across the
+   knee and never set READY, and the pump's matched range ended at 0.81 V, below the lock point.
+   Tripling the heads with the switches at 1.2/0.6 um left the curve flat at 2.27 and 2.38 ns,
+   and even the rail gave only 1.96 to 1.99 ns, because the drawn wiring adds about half to a
+   stage's load and the switches then set the shortest delay. The switches are now 1.8/0.9 um,
+   the heads and tails 8 and 4.8 um at six times the replica, and the degeneration a 0.9 um
+   rhigh (about 3 kohm) under a vctl device 2 um long; the pump's copy has the same device and
+   three times the resistor, and six half units with two more while acq. A version with 10 um
+   heads at ten times a smaller replica left the level below lock unsettled at typical and fast
+   (6 to 15 ps of spread). The line bench on the extracted line now reaches 1.96 ns at 0.80 V at
+   slow_1p08V_85C and 1.98 ns at slow_1p08V_m40C, locks at 0.49, 0.58, 0.63 and 0.45 V (typical,
+   slow 85 C, slow -40 C, fast), and gives loop gains of 0.32, 0.17, 0.17 and 0.54 (0.42, 0.22,
+   0.23 and 0.71 while acq). The cost is about 16 uA more VDDA at typical and a dline of
+   297.2 x 19.1 um (5665 um^2, from 3997).
+
+Down current behind a large step of vctl
+   At fast_1p32V_m40C the wake-up overshot 35 LSB. From the rail the first cycles moved vctl by
+   0.42 V each, and the down sources' gate bn, which the replica amplifier sets behind its
+   0.6 pF pole, still carried the current of the high vctl, so the next cycles pulled vctl
+   0.06 V below lock. In runs of the loop alone (line, pfd, pump, lockdet and tap buffers, with
+   lf_rst and acq from sources) an amplifier twice as fast cut the overshoot to 10 LSB but slowed
+   the typical wake-up, and one four times as fast rang. Two thirds of each down source now
+   follow bp through a diode mirror at once, the amplifier trims the other third, and the
+   acquisition sources are on the mirror alone. On the line of the time this cut the overshoot
+   at fast to 15 LSB, kept typical at 0.36 LSB, and sped the descent from the rail at slow from
+   0.013 to 0.04 V a cycle.
 
 Branches
 --------
@@ -298,6 +329,29 @@ Edges that move with the time step
    15 ps longer at a 50 ps step than at 10 ps, so a vctl found at one step is off lock at another.
    The macro runs still take their start vctl from a search at 50 ps and run at 20 ps.
 
+Skew read at the sign-off step
+   The first 30 ns of skew's sample 1 at typical (five equal codes on both branches) were run again
+   outside CI with other integration settings. Taking trapezoidal integration at ``reltol=1e-4`` as
+   the reference (Gear at ``reltol=1e-4``, and Gear at ``reltol=1e-3`` with a 10 ps step, agree
+   with it within 1.5 ps), the benches' setting, Gear at ``reltol=1e-3`` with a 50 ps step, puts
+   every S edge 27 to 38 ps late and each segment's skew up to 4.0 ps off (-6.95, -25.51, 5.56 and
+   8.67 ps against -10.99, -21.69, 4.17 and 11.67 ps). Trapezoidal integration at ``reltol=1e-3``
+   was 20 % faster but up to 18 ps off, Gear at ``reltol=2e-3`` up to 8 ps off, and Gear at
+   ``reltol=3e-4`` within 1.3 ps at 1.45 times the time. The skew figure keeps the benches'
+   setting, whose error is small against the 21 ps sigma of the samples; the common lateness
+   cancels in skew, DNL and the calibrated fault count, and the loop's own figures are closed-loop.
+   Each accepted time point takes about six Newton iterations, and 92 % of the run is device
+   evaluation; ``newtrunc``, ``gmin=1e-10`` and ``rshunt=1e9`` changed the count of iterations by 1 % or less,
+   so the run time follows the number of PSP devices and simulated nanoseconds.
+
+Bench settings tried for run time
+   The lock deck at a 50 ps step instead of 20 ps, at typical, had used 30 minutes of one core
+   without finishing, where the CI run at 20 ps took 29, because the integration error and not the
+   step's cap sets the time points. It was stopped and the deck keeps 20 ps. The power-down bench's
+   operating point went through dynamic and true gmin stepping, both failing, before source
+   stepping found it; with ``gminsteps=0`` source stepping alone gives the same operating point
+   (every node within 0.1 uV) in 5.3 minutes instead of 14.8, and the bench the same 5.214 uA.
+
 Line sweep stopped on its vctl source
    At slow_1p08V_85C the whole-curve sweep of ``dnl``, at a 20 ps step, stopped on 'timestep too
    small' at the ideal vctl source as vctl jumped to the rail and the bias trip point switched.
@@ -327,14 +381,22 @@ Open failures
 
 These were found by the benches and are not mended yet. Each stands in ``signoff/pending``.
 
-Loop gain uneven over the corners
-   On the drawn line with its balanced tap wiring the loop gain is 0.28 at typical, 0.055 at
-   slow_1p08V_85C, 0.10 at slow_1p08V_m40C and 0.52 at fast, because typical and fast lock near
-   the replica's threshold and the slow corners at 0.88 to 0.89 V, near the bias trip point. At
-   typical the wake-up now overshoots 0.74 LSB and every lock row is met; at fast it overshoots
-   35 LSB, and at the slow corners the loop still drifts when the run ends. The balanced wiring
-   made the line about 6 % slower, which moved the slow corners' lock point up by 0.06 to 0.1 V.
-   The pump current does not track the line yet.
+Static error at the slow corners
+   With the lock points moved below the knee, both slow corners wake up (READY at 170 and 160 ns)
+   and settle to 0.02 LSB a cycle within 230 ns, but the locked line sits 21.4 ps
+   (slow_1p08V_85C) and 22.7 ps (slow_1p08V_m40C) from T/2, against 7.4 ps at typical and 4.9 ps
+   at fast. The line bench reads the pump's up and down within 1.6 % at those lock points, so the
+   offset is not the sources' DC mismatch; the pfd's reset pulse and the switches' charge at the
+   slower edges are the likely cause and were not measured apart.
+
+Fast wake-up overshoot
+   At fast_1p32V_m40C the last step of acquisition carries the line from 3.4 LSB short of T/2 to
+   1.3 LSB past it, and it settles 0.2 LSB short, so the overshoot reads 1.5 LSB against 1. In an
+   80 ns run of the loop alone, one acquisition half unit instead of two brought the line to T/2
+   from below without passing it, but it slows the slow corners' wake-up, whose READY is already
+   at 170 ns of the 200 allowed. A replica with acquisition units of its own, so that the trim
+   also holds while acq is on, made it worse (1.48 against 1.07 LSB in 120 ns runs of the loop
+   alone). Neither was taken.
 
 Branch skew at equal codes
    After the branch path was sized for mismatch, 20 samples at typical gave worst skews of -29.3
@@ -349,6 +411,63 @@ ctrl power doubled
    ctrl grew from 61 to 97 flip-flops, 84 of them clocked every cycle, and its replay at typical
    reads about 0.92 mW against the 0.40 mW budget. Each part is now clocked only by the loads that
    change it, through a latch-held enable, which read 0.887 mW against 0.935 mW in a replay of the
-   same recorded inputs at typical (both at a 50 ps step). R1 as latches was left out, because R0
-   changes on the edge that would close them, and the remaining flip-flops of R0, R1 and the
-   captured codes are still clocked every cycle.
+   same recorded inputs at typical (both at a 50 ps step). The captured codes are now clocked
+   only by steps above zero, on the rising edge of the fall part's gated clock, because no other
+   load reads them. This cut the flip-flops clocked every cycle after READY from 50 to 34 and the
+   replay of the last CI run's inputs at typical from 0.750 to 0.591 mW. R0 and R1 are 32 of
+   those 34. Loading the code into two copies in turn, so that each copy is clocked every other
+   cycle, read 0.543 mW in the same replay. It was left out, because the copies then change about
+   one gate later at the branch mux, against the open copy margin, and ``ctrl_load`` no longer
+   finds R0 and R1 in the netlist. R1 as latches was left out, because R0 changes on the edge that
+   would close them.
+
+Attempts on the rows not met
+----------------------------
+
+Each row below stands in ``signoff/pending``. Its attempts are listed in order, with the figures of
+the run that followed each one.
+
+static_phase_error and loop_stability
+   1. First circuit: the line could not reach T/2 at either slow corner, so those corners never
+      locked, and the fast loop overshot 2.1 LSB with the acquisition current (K 0.24).
+   2. Bias to the rails at the top of vctl, faster stages and a current-steering pump with a
+      replica-matched down source: every lock row met at typical, but the slow corners locked only
+      through the knee and kept drifting, and fast overshot 35 LSB.
+   3. Two starved-stage lock windows (R14): neither tracked the line, and the fixed one stays.
+   4. Line switches 1.5 times wider with six-times heads, the pump at six half units with two more
+      while acq, and two thirds of each down source on a fast mirror: READY at every corner
+      (105 to 170 ns), overshoot 0.01 to 0.11 LSB except 1.5 LSB at fast, static error 4.9 and
+      7.4 ps at fast and typical but 21.4 and 22.7 ps at the slow corners.
+
+dnl_max and dnl_min
+   1. First circuit: +0.87 and -0.97 LSB at typical, from arm's re-arm window and the tap spacing.
+   2. The bench on the line at a vctl that it finds itself, and arm re-armed by a replica of the
+      update path: +0.17 and -0.25 LSB at typical, +0.15 and -0.40 at fast, no figure at slow.
+   3. Slices resized for mismatch, then stronger interpolator enables and balanced tap wiring:
+      +0.14 and -0.23 LSB at typical; at slow the lock search put the line up to 385 ps off T/2.
+   4. The line locked below the knee: the line is within 0.2 ps of T/2 at every corner, and the
+      figures are +0.10/-0.23 LSB at typical and +0.24/-0.33 at fast, but at the slow corners the
+      fine steps alternate by up to 1.5 LSB and branch 2's first step is -7.5 LSB (the mux and
+      the slices are not biased from vbn and vbp, R22).
+
+function_corners
+   1. Codes loaded by the step's sign, arm re-armed by a replica of the update path, the line
+      taken to T/2 at every corner and the branch path sized for mismatch: 1, 11, 16 and 8 faults
+      (typical, slow 85 C, slow -40 C, fast).
+   2. Mirrored mux stacks and balanced tap wiring: 0, 19, 29 and 2.
+   3. The line locked below the knee at the slow corners: 0, 9, 6 and 13; at slow the edges lie
+      up to 107 LSB off after large steps, and at fast 4.2 to 6.2 LSB off, as the tap balance was
+      set on the earlier line at typical.
+
+power
+   1. First circuit: 1.209 mW.
+   2. Branch registers' parts clocked only by the loads that change them: ctrl 0.935 to 0.887 mW
+      in a replay, but the macro grew to 2.08 mW with the current-steering pump, the wider branch
+      path and the step-sign registers.
+   3. Captured codes clocked only by steps above zero: ctrl 0.593 mW, the macro 1.957 mW at
+      typical (analog 1.364 mW).
+
+branch_skew
+   1. First circuit: sigma 44 ps over 19 samples.
+   2. Branch path sized for mismatch: -60.3 to +44.4 ps at three sigma.
+   3. Mirrored mux stacks and balanced tap wiring: -67.4 to +60.6 ps at three sigma.
