@@ -231,7 +231,7 @@ in ``signoff/pending``.
        its first code 3 cycles, runs 12 steps and its macro run at reltol 3e-3, and ctrl's power
        replay runs at a 50 ps step after a faster wake-up. ``.ci/run`` prints its wall time and
        the core-minutes of the run folders.
-     - CI's printed core-minutes and the README's bench times. The last CI run took 419
+     - CI's printed core-minutes and the README's bench times. The CI run of 266468e took 434
        core-minutes with every corner running, over the 240 allowed, which is pending
    * - R26
      - The jitter bench's lock search reported a lock point at slow_1p08V_85C where the line cannot

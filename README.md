@@ -28,84 +28,80 @@ up with the change.
 ## Results
 
 Every figure below comes from the one `make test` that `.ci/run` made on a clean clone of commit
-b17334e, whose circuits are this revision's (a run of the commit before it, e429f1d, gave the same
-figures except jitter, whose deck changed between them). dline is drawn, and every macro bench
-simulates its extracted netlist (capacitance only); every other analog block is its transistor-level
-schematic, and ctrl runs through d_cosim with its output delays from the kit's Liberty at that
-corner in ``top`` (the ``lock`` deck keeps the typical delays at every corner). No model exists
-yet. The verdicts were SIGNOFF PASS for `signoff/dline.toml` and SIGNOFF OPEN for
-`signoff/ronphase.toml`: `function_typical` and `startup` are met, and every other row stands in
-`signoff/pending` with its reason.
+266468e, whose circuits are this revision's. dline is drawn, and every macro bench simulates its
+extracted netlist (capacitance only); every other analog block is its transistor-level schematic,
+and ctrl runs through d_cosim with its output delays from the kit's Liberty at that corner in
+``top`` (the ``lock`` deck keeps the typical delays at every corner). No model exists yet. The
+verdicts were SIGNOFF PASS for `signoff/dline.toml` and SIGNOFF OPEN for `signoff/ronphase.toml`:
+`function_typical`, `startup`, `wakeup_time` and `wakeup_phase` are met, and every other row stands
+in `signoff/pending` with its reason.
 
 | row | limit | typical | slow 85 C | slow -40 C | fast -40 C | met |
 |---|---|---|---|---|---|---|
-| function_typical, code faults | 0 | 0 (every settled edge within 1.75 LSB of its code) | | | | yes |
-| function_corners, code faults | 0 | 0 | 19 | 29 | 2 (two edges 4.2 and 4.3 LSB off) | no |
-| power (mW) | 1.2 | 2.084 (analog 1.333, ctrl 0.750) | | | | no |
-| dnl_max (LSB) | 0.8 | 0.139 | 0.724 | no value (no edge on the first step) | 0.294 | no |
-| dnl_min (LSB) | -0.8 | -0.229 | -2.694 | no value | -0.360 | no |
-| static_phase_error (ps) | 10 | 6.93 | loop still drifting (2.3 LSB over its last cycles) | still drifting (7.7 LSB) | 4.96 | no |
-| wakeup_time (ns) | 200 | 115.2 | no READY | no READY | 100.2 | no |
-| wakeup_phase (LSB) | 1 | 0.72 | no READY | no READY | 0.11 | no |
-| startup (ns) | 2.25 | 1.355 | 2.170 | 2.120 | 0.883 | yes |
-| loop_stability (LSB) | 1 | 0.74 | 24.51 | 37.76 | 35.43 | no |
-| branch_skew (ps), mean ± 3σ | ±40 | -3.4 ± 64.0 over 20 samples (-67.4 to +60.6) | | | | no |
-| jitter (ps rms, stretch, estimate from .noise) | 2 | 4.38 | 2.30 | 1.50 | 5.09 | no |
-| pd_current (µA, stretch, at 85 C) | 1 | | | | 5.21 (ctrl 3.33) | no |
+| function_typical, code faults | 0 | 0 | | | | yes |
+| function_corners, code faults | 0 | 0 | 9 | 6 | 13 (edges 4.2 to 6.2 LSB off) | no |
+| power (mW) | 1.2 | 1.957 (analog 1.364, ctrl 0.593) | | | | no |
+| dnl_max (LSB) | 0.8 | 0.099 | 1.018 | 1.478 | 0.241 | no |
+| dnl_min (LSB) | -0.8 | -0.226 | -7.547 | -7.251 | -0.334 | no |
+| static_phase_error (ps) | 10 | 7.20 | 21.39 | 22.72 | 4.96 | no |
+| wakeup_time (ns) | 200 | 130.2 | 170.2 | 160.2 | 105.2 | yes |
+| wakeup_phase (LSB) | 1 | 0.61 | 0.27 | 0.41 | 0.11 | yes |
+| startup (ns) | 2.25 | 0.949 | 1.521 | 1.487 | 0.620 | yes |
+| loop_stability (LSB) | 1 | 0.02 | 0.03 | 0.02 | 1.54 | no |
+| branch_skew (ps), mean ± 3σ | ±40 | -3.4 ± 70.0 over 20 samples (-73.4 to +66.6) | | | | no |
+| jitter (ps rms, stretch, estimate from .noise) | 2 | no value | 3.65 | 3.30 | no value | no |
+| pd_current (µA, stretch, at 85 C) | 1 | | | | 75.4 (VDDA 71.1, ctrl 3.2) | no |
 
-At typical every row of the lock bench is now inside its limit; the slow corners lock at a vctl
-within 0.2 V of the rail, at the bias trip point, and have not settled when the run ends. The jitter
-deck now shares the summed delay of the mux's tree node and its output inverter, which at fast
-cross half the supply in the other order; the run of e429f1d, before that change, gave no jitter at
-fast.
+The line now locks below the bias knee at every corner (vctl 0.49, 0.58, 0.63 and 0.45 V), so
+both slow corners wake up and settle; their static error is 21 to 23 ps. At the slow corners the
+update path, whose mux and slices are not biased from vbn and vbp, leaves edges far off after large
+steps and a DNL step of -7.5 LSB, and at fast the tap balance, set on the earlier line at typical,
+leaves edges 4.2 to 6.2 LSB off. The jitter deck gave no figure at typical and fast: its own copy of
+a line stage and the branch stages still carry the earlier sizes. The power-down current rose from
+5.2 to 75.4 µA with this revision, on VDDA; its source is not found yet.
 
-`startup` of `dline.toml`, on the drawn line alone with its real tap loads, read 1.374 ns at
-typical, 2.185 ns at slow_1p08V_85C, 2.133 ns at slow_1p08V_m40C and 0.897 ns at fast_1p32V_m40C.
-dline measures 221.3 x 18.1 µm (3997 µm²), with 6.1 to 8.7 fF of wiring on each tap
-(`make layout-wiring`). Its picture is `doc/dline_layout.png`. Its tap tracks are 1.2 µm apart and
-the last stage's wires as long as those of the stage before, so the taps at typical lie within
-2.2 LSB peak to peak of a straight line (3.1 LSB before); the mux's stacks are mirrored, so the
-branch follows the taps' spacing (`doc/failures.rst`).
+`startup` of `dline.toml`, on the drawn line alone with its real tap loads, is met at every corner,
+with the line's start delay between 0.635 and 1.542 ns. dline measures 297.2 x 19.1 µm (5665 µm²),
+with 8.6 fF of wiring on a tap on average and 9.6 fF at most (`make layout-wiring`). Its picture is
+`doc/dline_layout.png`.
 
 The ``line`` bench (run in CI by `dline.toml`; the ``pump`` bench has no row and runs only by hand)
-steps vctl through seven levels in one run of the line with its real tap loads
-and reads the settled eight-stage delay at each. ``dnl``, ``skew``, ``jitter`` and ``top`` take their
-vctl from a run over three levels around the corner's lock point, and from the whole curve when those
-do not bracket it. ``dnl`` and ``skew`` run the line at that vctl and both branches without ctrl. The
-``dnl`` figures are the worst of both branches over codes 128 to 144, and ``skew`` gives each
-sample's worst over all sixteen segments at code 8 of each. The ``top`` bench starts from near lock,
-holds the first code 3 cycles, calibrates over 3, then runs 12 steps on each branch, random and with
-held codes, -180° and +90° to +179° steps and new taps rising just after the switch. Its macro run
-uses reltol 3e-3.
+steps vctl through nine levels, 0.32 to 0.90 V and the reset rail, in one run of the line with its
+real tap loads and reads the settled eight-stage delay at each. In the CI run it read loop gains of
+0.32, 0.17, 0.17 and 0.54 (0.42, 0.22, 0.23 and 0.71 while acq) and a delay of 1.96 and 1.98 ns at
+0.80 V at the two slow corners. ``dnl``, ``skew``, ``jitter`` and ``top`` take their
+vctl from a run over three levels around the corner's lock point, and from the whole curve when
+those do not bracket it. ``dnl`` and ``skew`` run the line at that vctl and both branches without
+ctrl. The ``dnl`` figures are the worst of both branches over codes 128 to 144, and ``skew`` gives
+each sample's worst over all sixteen segments at code 8 of each. The ``top`` bench starts from near
+lock, holds the first code 3 cycles, calibrates over 3, then runs 12 steps on each branch, random and
+with held codes, -180° and +90° to +179° steps and new taps rising just after the switch. Its macro
+run uses reltol 3e-3. ``lock`` runs the macro from EN to 230 ns.
 
 Outside CI, `signoff run signoff/crossed/ronphase_ctrl_load.toml` (ctrl's synthesised netlist on
 kit-cell transistors, six loads of branch 1 across P4's rising edge) gave SIGNOFF PASS with no mixed
-load at typical and at slow_1p08V_85C (run before this revision's analog changes; ctrl is unchanged). ``top`` of
-`signoff/crossed/ronphase_crossed.toml` ran once at each of its crossed corners with this revision's
-circuits (`signoff sim`): no code fault at slow_1p32V_m40C, at fast_1p08V_85C and at typical with
-slow and with fast passives. At fast_1p08V_85C the line is shorter than T/2 even at the lowest
-level of the sweep (2.48 ns at vctl 0.38 V); its lock search starts from a hint below the sweep and
-finds 0.377 V, near the bottom of the pump's matched range, so the ``line`` bench, whose sweep has no
-hint, fails there. The ``line`` and ``pump`` benches at the crossed corners were run before the tap
-wiring changed (start delay 1.22, 1.29 and 1.29 ns and lock vctl 0.663, 0.539 and 0.460 V at the
-other three, pump mismatch 2.65 to 2.81 % at all four) and not again.
+load at typical and at slow_1p08V_85C, run before this revision's analog and ctrl changes. The
+``line``, ``pump`` and ``top`` benches of `signoff/crossed/ronphase_crossed.toml` ran once at each
+crossed corner on this revision's circuits (`signoff sim`). The line and pump rows are met at all
+four: start delay 0.92 to 0.98 ns, loop gain 0.26 to 0.40 (0.34 to 0.52 while acq), pump match within
+2.91 %. ``top`` counted no fault at fast_1p08V_85C and at typical with slow passives, 2 at typical
+with fast passives (edges 4.0 and 4.1 LSB off) and 6 at slow_1p32V_m40C (4.2 to 4.6 LSB off).
 
-Bench times in the CI run of e429f1d, as core-minutes of their run folders, with eight runs at once on an
-eight-core machine:
+Bench times in the CI run of 266468e, as core-minutes of their run folders, with eight runs at once
+on an eight-core machine:
 
 | bench | core-minutes |
 |---|---|
-| skew | 152 (20 samples, about 7.5 minutes each) |
-| lock | 107 (four corners) |
-| top | 67 (four corners, with ctrl's transistor replay at typical) |
-| dnl | 53 (four corners) |
-| pdown | 19 |
-| jitter | 14 (four corners) |
-| line of `dline.toml` | 8 (four corners) |
+| skew | 147 (20 samples, about 7.3 minutes each) |
+| lock | 140 (four corners, to 230 ns) |
+| top | 59 (four corners, with ctrl's transistor replay at typical) |
+| dnl | 56 (four corners) |
+| jitter | 12 (four corners) |
+| line of `dline.toml` | 12 (four corners), and 4 for dline's other checks |
+| pdown | 9 |
 
-`.ci/run` printed 429.5 simulation core-minutes against the 240 that the project allows, and a
-wall time of 70 minutes (418.7 and 67 minutes in the run of e429f1d, whose bench times are
-above; the two runs differ in the machine's load, not in what they simulate, except jitter).
+`.ci/run` printed 433.9 simulation core-minutes against the 240 that the project allows, and a
+wall time of 70 minutes.
 
 ## Commands
 
