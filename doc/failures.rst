@@ -398,6 +398,19 @@ Fast wake-up overshoot
    also holds while acq is on, made it worse (1.48 against 1.07 LSB in 120 ns runs of the loop
    alone). Neither was taken.
 
+Power-down current still settling
+   The power-down bench read 75.4 uA at fast_1p32V_m40C and 85 C with this revision's line and pump,
+   71.1 uA of it on VDDA, against 5.2 uA before them. The bench starts from an operating point with
+   ctrl's outputs low, so the macro enters power-down in the first nanoseconds. VDDA's current then
+   still decays through the 10 to 30 ns window (78 uA at 10 ns, 60 uA at 30 ns), and with the earlier
+   pump in the same run it decays from 44 to 28 uA, so both the line and the pump add to a tail that
+   the window does not outlast. The static current and the nodes behind the tail are not found.
+
+Jitter deck on the earlier sizes
+   The jitter deck printed no jitter_ps at typical and fast in the CI run of 266468e, and 3.65 and
+   3.30 ps at the slow corners. Its own copy of a line stage and its branch stages still carry the
+   earlier sizes, so it does not describe this revision's line.
+
 Branch skew at equal codes
    After the branch path was sized for mismatch, 20 samples at typical gave worst skews of -29.3
    to +22.0 ps, so -60.3 to +44.4 ps at three sigma against +-40 ps. With the mirrored mux stacks
