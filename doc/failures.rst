@@ -341,8 +341,8 @@ Skew read at the sign-off step
    setting, whose error is small against the 21 ps sigma of the samples; the common lateness
    cancels in skew, DNL and the calibrated fault count, and the loop's own figures are closed-loop.
    Each accepted time point takes about six Newton iterations, and 92 % of the run is device
-   evaluation; ``newtrunc``, ``gmin=1e-10`` and ``rshunt=1e9`` changed the count of iterations by 1 % or less,
-   so the run time follows the number of PSP devices and simulated nanoseconds.
+   evaluation; ``newtrunc``, ``gmin=1e-10`` and ``rshunt=1e9`` changed the count of iterations by
+   1 % or less, so the run time follows the number of PSP devices and simulated nanoseconds.
 
 Bench settings tried for run time
    The lock deck at a 50 ps step instead of 20 ps, at typical, had used 30 minutes of one core
@@ -384,8 +384,8 @@ These were found by the benches and are not mended yet. Each stands in ``signoff
 Static error at the slow corners
    With the lock points moved below the knee, both slow corners wake up (READY at 170 and 160 ns)
    and settle to 0.02 LSB a cycle within 230 ns, but the locked line sits 21.4 ps
-   (slow_1p08V_85C) and 22.7 ps (slow_1p08V_m40C) from T/2, against 7.4 ps at typical and 4.9 ps
-   at fast. The line bench reads the pump's up and down within 1.6 % at those lock points, so the
+   (slow_1p08V_85C) and 22.7 ps (slow_1p08V_m40C) from T/2, against 7.2 ps at typical and 5.0 ps
+   at fast (CI run of 266468e). The line bench reads the pump's up and down within 1.6 % at those lock points, so the
    offset is not the sources' DC mismatch; the pfd's reset pulse and the switches' charge at the
    slower edges are the likely cause and were not measured apart.
 
@@ -449,8 +449,8 @@ static_phase_error and loop_stability
    3. Two starved-stage lock windows (R14): neither tracked the line, and the fixed one stays.
    4. Line switches 1.5 times wider with six-times heads, the pump at six half units with two more
       while acq, and two thirds of each down source on a fast mirror: READY at every corner
-      (105 to 170 ns), overshoot 0.01 to 0.11 LSB except 1.5 LSB at fast, static error 4.9 and
-      7.4 ps at fast and typical but 21.4 and 22.7 ps at the slow corners.
+      (105 to 170 ns), overshoot 0.02 to 0.03 LSB except 1.54 LSB at fast, static error 5.0 and
+      7.2 ps at fast and typical but 21.4 and 22.7 ps at the slow corners (CI run of 266468e).
 
 dnl_max and dnl_min
    1. First circuit: +0.87 and -0.97 LSB at typical, from arm's re-arm window and the tap spacing.

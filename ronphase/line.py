@@ -33,8 +33,8 @@ CLOCK_START = macro.NEAR_LOCK_CLOCK_START
 LINE_VECTORS = ["v(ref)", "v(xline.s0p)", "v(p4)", "v(p8)"]
 # the tuning curve rises through these vctl levels to the reset rail, because the bias settles faster
 # towards more current; the first level is held longer, as the line's first edges after the operating
-# point come early. The levels at 0.8 and 0.9 V lie below the knee at slow and show the shortest delay
-# that the curve itself reaches there
+# point come early. fast_1p08V_85C locks below 0.38 V, hence 0.32 V, and the levels at 0.8 and 0.9 V lie
+# below the knee at slow and show the shortest delay that the curve itself reaches there
 SWEEP_LEVELS = (0.32, 0.38, 0.44, 0.5, 0.56, 0.63, 0.72, 0.8, 0.9)
 SWEEP_FIRST_HOLD = 6.5
 SWEEP_HOLD = 5.6
