@@ -41,24 +41,27 @@ in `signoff/pending` with its reason.
 | function_typical, code faults | 0 | 0 | | | | yes |
 | function_corners, code faults | 0 | 0 | 9 | 6 | 13 (edges 4.2 to 6.2 LSB off) | no |
 | power (mW) | 1.2 | 1.957 (analog 1.364, ctrl 0.593) | | | | no |
-| dnl_max (LSB) | 0.8 | 0.099 | 1.018 | 1.478 | 0.241 | no |
-| dnl_min (LSB) | -0.8 | -0.226 | -7.547 | -7.251 | -0.334 | no |
-| static_phase_error (ps) | 10 | 7.20 | 21.39 | 22.72 | 4.96 | no |
+| dnl_max (LSB), codes 128 to 144 | 0.8 | 0.099 | 1.018 | 1.478 | 0.241 | no |
+| dnl_min (LSB), codes 128 to 144 | -0.8 | -0.226 | -7.547 | -7.251 | -0.334 | no |
+| static_phase_error (ps), line delay from s0p rising to P8 rising (the eight stages that the loop locks) against T/2 | 10 | 7.20 | 21.39 | 22.72 | 4.96 | no |
 | wakeup_time (ns) | 200 | 130.2 | 170.2 | 160.2 | 105.2 | yes |
 | wakeup_phase (LSB) | 1 | 0.61 | 0.27 | 0.41 | 0.11 | yes |
 | startup (ns) | 2.25 | 0.949 | 1.521 | 1.487 | 0.620 | yes |
 | loop_stability (LSB) | 1 | 0.02 | 0.03 | 0.02 | 1.54 | no |
 | branch_skew (ps), mean ± 3σ | ±40 | -3.4 ± 70.0 over 20 samples (-73.4 to +66.6) | | | | no |
 | jitter (ps rms, stretch, estimate from .noise) | 2 | no value | 3.65 | 3.30 | no value | no |
-| pd_current (µA, stretch, at 85 C) | 1 | | | | 75.4 (VDDA 71.1, ctrl 3.2) | no |
+| pd_current (µA, stretch, at 85 C) | 1 | | | | no static figure (75.4 in the window is a settling current from a powered-up start) | no |
 
 The line now locks below the bias knee at every corner (vctl 0.49, 0.58, 0.63 and 0.45 V), so
 both slow corners wake up and settle; their static error is 21 to 23 ps. At the slow corners the
 update path, whose mux and slices are not biased from vbn and vbp, leaves edges far off after large
 steps and a DNL step of -7.5 LSB, and at fast the tap balance, set on the earlier line at typical,
 leaves edges 4.2 to 6.2 LSB off. The jitter deck gave no figure at typical and fast: its own copy of
-a line stage and the branch stages still carry the earlier sizes. The power-down current rose from
-5.2 to 75.4 µA with this revision, on VDDA; its source is not found yet.
+a line stage and the branch stages still carry the earlier sizes. The ``pdown`` figure of 75.4 µA
+(VDDA 71.1 µA) is not the static power-down current. The bench's operating point is taken before
+ctrl's outputs are evaluated, so the macro starts powered up, and VDDA's current is still settling
+in the 10 to 30 ns window. The static power-down current has not been measured, and the stretch row
+is missed.
 
 `startup` of `dline.toml`, on the drawn line alone with its real tap loads, is met at every corner,
 with the line's start delay between 0.635 and 1.542 ns. dline measures 297.2 x 19.1 µm (5665 µm²),
@@ -125,7 +128,7 @@ pytest, klayout), also numpy for the interpreter that runs `signoff`, and calls 
 |---|---|---|
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V. VDDA feeds ckrx, dline, pfd, cpump and lockdet. VDDD feeds the branches and ctrl |
 | CKP, CKN | input | 200 MHz reference, complementary CMOS levels, 50% duty |
-| EN | input | asynchronous. Low selects power-down and resets the logic |
+| EN | input | asynchronous. Low selects power-down and resets the logic. ctrl has no power-on reset, so EN must be held low while VDDA and VDDD come up, and the wake-up starts from EN rising after that |
 | PH1[7:0], PH2[7:0] | input | codes, sampled on the rising edge of CKP. Bits [7:4] select segment k and bits [3:0] the fine code |
 | TRIM1[3:0], TRIM2[3:0] | input | static two's-complement output delay trim, about 5 ps a step |
 | S1, S2 | output | phase-modulated clocks, each driving one PA-driver input. Low in power-down and until READY |
