@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -11,10 +10,21 @@ from ronphase.macro import CLOCK_START  # noqa: E402
 from ronphase.measure import LSB, PERIOD  # noqa: E402
 
 VECTORS = ["v(en)", "v(xdut.lf_rst)", "v(xdut.xline.s0p)", "v(xdut.p8)", "v(ready)", "v(s1)", "v(s2)", "v(xdut.vctl)"]
+# The final line delay and each output's final phase are the means of the last four cycles, and they count
+# only once the line delay and both phases move by less than 0.05 LSB a cycle over the last six.
 SETTLED = 4
-# the static error counts only once the line moves by less than this over the last cycles
 DRIFT = 0.05 * LSB
 DRIFT_CYCLES = 6
+
+
+def output_phases(time, wave, vddd, ready):
+    """Phases (LSB) of an output's rising edges after READY, unwrapped around the last one."""
+    found = measure.edges(time, wave, vddd)
+    found = found[found > ready]
+    if found.size < DRIFT_CYCLES:
+        raise measure.MeasureError(f"{found.size} output edges after READY, {DRIFT_CYCLES} needed")
+    phases = measure.phase_lsb(found, CLOCK_START)
+    return phases[-1] + measure.wrap(phases - phases[-1])
 
 
 def figures(path, vdd, vddd):
@@ -37,7 +47,8 @@ def figures(path, vdd, vddd):
     final = delays[-SETTLED:].mean()
     drift = trend(delays[-DRIFT_CYCLES:])
     found["drift_lsb"] = abs(drift) / LSB
-    if abs(drift) <= DRIFT:
+    line_settled = abs(drift) <= DRIFT
+    if line_settled:
         found["static_error_ps"] = abs(final - PERIOD / 2) * 1e12
     if released.size:
         found["overshoot_lsb"] = measure.overshoot(delays[times > released[0]], final) / LSB
@@ -45,29 +56,16 @@ def figures(path, vdd, vddd):
     ready = measure.edges(time, data["v(ready)"], vddd)
     if ready.size == 1:
         found["ready_ns"] = (ready[0] - enable[0]) * 1e9
-        phase_error = []
-        for out in ("v(s1)", "v(s2)"):
-            edges = measure.edges(time, data[out], vddd)
-            edges = edges[edges > ready[0]]
-            if edges.size >= 3:
-                phases = measure.phase_lsb(edges, CLOCK_START)
-                settled = measure.circular_median(phases[-2:])
-                phase_error.append(np.abs(measure.wrap(phases - settled)).max())
-        if len(phase_error) == 2:
-            found["phase_at_ready_lsb"] = max(phase_error)
+        errors, drifts = [], []
+        for branch in (1, 2):
+            phases = output_phases(time, data[f"v(s{branch})"], vddd, ready[0])
+            final_phase = phases[-SETTLED:].mean()
+            found[f"first_s{branch}_lsb"] = phases[0] - final_phase
+            errors.append(np.abs(phases - final_phase).max())
+            drifts.append(abs(trend(phases[-DRIFT_CYCLES:])))
+        found["phase_drift_lsb"] = max(drifts)
+        if line_settled and max(drifts) <= DRIFT / LSB:
+            found["phase_at_ready_lsb"] = max(errors)
     found["vctl_end"] = data["v(xdut.vctl)"][-1]
     return found
 
-
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-    for name, value in figures(folder / "lock.txt", vdd, vddd).items():
-        print(f"{name} = {value:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        sys.exit(f"lock: {error}")
