@@ -115,10 +115,12 @@ xpp1 pp gb vddd vddd sg13_lv_pmos w=4u l=0.2u ad=1.36p as=1.36p pd=8.68u ps=8.68
 xpp2 pass ysb pp vddd sg13_lv_pmos w=4u l=0.2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ stack of two, long l for the length spread
 
 * output enable
-* the first passed pulse after READY only loads the code, and S follows from the next one.
-* The flop's clock stops once it is set.
+* the first passed pulse after READY only loads the code, and the second is held as well, because
+* at slow the interpolator has not settled from a mid-segment load by the next edge. S follows from
+* the third. The flops' clock stops once the second is set.
 xoeclk oeclk pass hold vddd vss sg13g2_nand2_1
-xoe outen hold oeclk vddd enok vddd vss sg13g2_dfrbp_1
+xloaded loaded loaded_n oeclk vddd enok vddd vss sg13g2_dfrbp_1
+xoe outen hold oeclk loaded enok vddd vss sg13g2_dfrbp_1
 
 cwys ysb vss 1f
 cwgb gb vss 0.5f

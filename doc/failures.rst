@@ -267,6 +267,17 @@ Code-dependent phase error of about 3 LSB at typical
    typical (``signoff sim``, schematic branches on the extracted line) counted no fault, with every
    settled edge within 1.63 LSB of its code.
 
+First S edge after a mid-segment load at slow
+   At slow_1p08V_85C the first S2 edge after READY came 1.16 LSB before S2's final phase for code
+   200. The branch register holds the reset code 0 until the first passed pulse after READY, which
+   loads 200 as a step of -56 on its rising edge, and S followed from the next y edge, about 3 ns
+   after upd. At slow the interpolator has not settled from a mid-segment fine code by then, and
+   that edge alone came about 0.8 LSB early against the edges that follow. The line's own drift
+   after READY adds about 0.3 LSB. arm now holds S through a second passed pulse as well, with a
+   second flip-flop behind the output enable's, so S follows from the second edge after the load.
+   ``lock`` reads 0.08, 0.26, 0.23 and 0.05 LSB (typical, slow 85 C, slow -40 C, fast), with
+   READY where it was (130.2, 170.4, 160.4 and 105.1 ns).
+
 Logic
 -----
 
@@ -375,6 +386,15 @@ ctrl's output delay without its output gate
    corner. The applied code leaves ctrl through an xor2 after the flip-flops, and the kit's
    Liberty gives 308 ps for both at typical, 467 ps at slow and 211 ps at fast. The macro runs now
    take both delays from the Liberty at their corner.
+
+Wake-up phase against an early final phase
+   The ``lock`` bench held 0x80 and 0x03, whose fine codes sit on or next to a tap and show little
+   of a load's settling, and took the final phase from the last two S edges of a 230 ns run, about
+   58 ns after READY at slow_1p08V_85C. It read 0.27 LSB there for wakeup_phase. It now holds 37
+   and 200, takes ctrl's delays from the Liberty at its corner, and gives the figure only once the
+   line delay and both output phases move by less than 0.05 LSB a cycle over its last six cycles.
+   On the same circuit it read 1.16 LSB at slow_1p08V_85C. The run stops 60 ns after READY and
+   takes 22 to 28 minutes of one core a corner, against about 35 for the 230 ns run.
 
 Open failures
 -------------
