@@ -18,15 +18,28 @@ CALIBRATION_CODES = (0x00, 0x40)
 STEPS = ("random", "near_12", "late", "held", "random", "near_22", "late", "held",
          "random", "near_32", "half", "random")
 RANDOM = len(STEPS)
+# small steps above zero after those, different on the two branches in the same cycles: +1 every cycle across
+# code 0 and +2 to +7 from held codes on branch 1, +1 every second cycle and then +8 from a held code and
+# +1 every cycle on branch 2
+SMALL_STEPS = (
+    ("at_250", *["up_1"] * 11, *[kind for size in range(2, 8) for kind in ("held", f"up_{size}")]),
+    (*["up_1", "held"] * 6, "held", "up_8", *["up_1"] * 10),
+)
+SMALL = len(SMALL_STEPS[0])
 # supply power is taken over the last steps, where both branches change code every cycle
 POWER_CYCLES = 4
 
 
 def next_code(kind, previous, generator):
     """The code after the previous one for a kind of step: a step of -128, a late one (+64 to +127 LSB), a held
-    code, a negative step whose new tap rises just after the switch, or any other code."""
+    code, a negative step whose new tap rises just after the switch, a small step up (up_N), a given code
+    (at_N), or any other code."""
     if kind == "held":
         return previous
+    if kind.startswith("up_"):
+        return (previous + int(kind[3:])) % 256
+    if kind.startswith("at_"):
+        return int(kind[3:]) % 256
     if kind == "half":
         return (previous + 128) % 256
     if kind == "late":
@@ -41,11 +54,12 @@ def next_code(kind, previous, generator):
     return code
 
 
-def schedule(seed, first, steps=STEPS):
-    """Codes sampled on successive CKP edges: the first code held through settling and calibration, then the steps."""
+def schedule(seed, first, steps=STEPS, small=()):
+    """Codes sampled on successive CKP edges: the first code held through settling and calibration, then the steps
+    and the small steps."""
     generator = np.random.default_rng(seed)
     codes = [first] * (SETTLE + CALIBRATION)
-    for kind in steps:
+    for kind in (*steps, *small):
         codes.append(next_code(kind, codes[-1], generator))
     return codes + [codes[-1]] * TAIL
 
@@ -53,9 +67,10 @@ def schedule(seed, first, steps=STEPS):
 def main():
     started = time.time()
     corner = macro.Corner()
-    codes = [schedule(seed, first) for seed, first in zip(SEEDS, CALIBRATION_CODES)]
+    codes = [schedule(seed, first, STEPS, small) for seed, first, small in zip(SEEDS, CALIBRATION_CODES, SMALL_STEPS)]
     record = ["i(vdda)", "i(vddd)", *macro.ctrl_record_vectors()]
-    data, samples, stop = macro.run_macro(corner, "top", codes, record, "ronphase with random codes")
+    # the 44 cycles took 29 minutes at typical on one core
+    data, samples, stop = macro.run_macro(corner, "top", codes, record, "ronphase with random and small steps", minutes=70)
 
     start = samples[SETTLE]
     calibrated = samples[SETTLE + CALIBRATION]

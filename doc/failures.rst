@@ -376,6 +376,15 @@ ctrl's output delay without its output gate
    Liberty gives 308 ps for both at typical, 467 ps at slow and 211 ps at fast. The macro runs now
    take both delays from the Liberty at their corner.
 
+``top`` without small steps
+   The steps of ``top`` were random codes, steps near -128, +64 to +127 and held codes, so none of
+   its runs held a step of +1 to +8, the kind that a real outphasing signal makes every cycle.
+   ``top`` now adds 24 cycles of small steps after its random ones: +1 every cycle across code 0
+   and +2 to +7 from held codes on branch 1, and +1 every second cycle, +8 from a held code and +1
+   every cycle on branch 2. ``code_faults`` names late and early edges and counts a period longer
+   than 1.5T + 4 LSB as a lost pulse. On the circuits of that time the run at typical counted 26
+   faults: 17 lost pulses and 9 edges 7.6 to 16.4 LSB late.
+
 Open failures
 -------------
 

@@ -205,7 +205,7 @@ def held_phases(edges, codes, clock_start):
     return found
 
 
-def run_macro(corner, name, codes, extra_vectors=(), title="ronphase from near lock"):
+def run_macro(corner, name, codes, extra_vectors=(), title="ronphase from near lock", minutes=30):
     """Run the macro from near lock with codes[b][n] sampled on the n-th CKP edge; return (data, sample times, stop)."""
     # the loop starts where the line alone gives T/2
     from ronphase import line
@@ -236,7 +236,7 @@ def run_macro(corner, name, codes, extra_vectors=(), title="ronphase from near l
     body.append(f".options reltol={MACRO_RELTOL}")
     # the step of the line search, so the start vctl is at lock for this run too
     body += record(name, vectors, stop, line.STEP)
-    run(deck(corner, body, title), corner.folder, name)
+    run(deck(corner, body, title), corner.folder, name, minutes)
     return read(corner.folder, name, vectors), samples, stop
 
 

@@ -80,9 +80,11 @@ def code_faults(edge_times, sample_times, codes, offset_lsb, start, stop, period
     """Faults of one branch's output against the codes sampled on the clock.
 
     An edge is a fault unless it lies within the tolerance of one of the last two codes sampled at least
-    min_latency (T/2) before it. A period is a fault when shorter than T/2 less the tolerance or longer than 2T,
-    the gaps from start and to stop included. A code sampled on two successive edges is a fault when no
-    edge within max_latency of its second sample carries it. Returns (count, list of reasons)."""
+    min_latency (T/2) before it; it is named late or early by the sign of its error to the nearer code. A
+    period is a fault when shorter than T/2 less the tolerance, or a lost pulse when longer than 1.5T plus
+    the tolerance, the longest that a step in [-128, 128) LSB can give; the gaps from start and to stop are
+    included. A code sampled on two successive edges is a fault when no edge within max_latency of its
+    second sample carries it. Returns (count, list of reasons)."""
     min_latency = period / 2 if min_latency is None else min_latency
     max_latency = 3 * period if max_latency is None else max_latency
     edge_times = np.sort(np.asarray(edge_times, float))
@@ -105,14 +107,18 @@ def code_faults(edge_times, sample_times, codes, offset_lsb, start, stop, period
         if known.size == 0:
             reasons.append(f"edge at {time * 1e9:.3f} ns comes before any code")
             continue
-        error = np.abs(wrap(phase - offset_lsb - known))
-        if error.min() > tolerance_lsb:
-            reasons.append(f"edge at {time * 1e9:.3f} ns is {error.min():.1f} LSB from codes {list(known)}")
+        error = wrap(phase - offset_lsb - known)
+        nearest = error[np.argmin(np.abs(error))]
+        if abs(nearest) > tolerance_lsb:
+            side = "late" if nearest > 0 else "early"
+            reasons.append(f"edge at {time * 1e9:.3f} ns is {abs(nearest):.1f} LSB {side} against codes {[int(code) for code in known]}")
 
     bounds = np.concatenate([[start], edge_times, [stop]])
     for index, gap in enumerate(np.diff(bounds)):
         inner = 0 < index < len(bounds) - 2
-        if gap > 2 * period or inner and gap < period / 2 - tolerance:
+        if gap > 1.5 * period + tolerance:
+            reasons.append(f"lost pulse: period of {gap * 1e9:.3f} ns after {bounds[index] * 1e9:.3f} ns")
+        elif inner and gap < period / 2 - tolerance:
             reasons.append(f"period of {gap * 1e9:.3f} ns after {bounds[index] * 1e9:.3f} ns")
 
     for index in range(1, len(codes)):

@@ -114,6 +114,45 @@ def test_code_faults_held_code_must_appear():
     assert any("77 held" in reason for reason in reasons)
 
 
+def test_code_faults_lost_pulse_in_small_steps():
+    codes = [0, 0, 0, 96, 97, 97, 98, 98, 99, 100, 101, 102, 102, 102]
+    samples, edges = clean_branch(codes, offset=20)
+    stop = samples[-1] + PERIOD
+    assert measure.code_faults(edges, samples, codes, 20, 0, stop)[0] == 0
+    # the pulse after the step to 98 is lost, a period of 2T + 1 LSB
+    count, reasons = measure.code_faults(np.delete(edges, 6), samples, codes, 20, 0, stop)
+    assert count == 1 and reasons[0].startswith("lost pulse: period of 10.020 ns")
+
+
+@pytest.mark.parametrize("extra_lsb, lost", [(3.0, False), (5.0, True)])
+def test_code_faults_lost_pulse_limit(extra_lsb, lost):
+    # a period of 1.5T plus 3 LSB can come from a step; plus 5 LSB cannot
+    codes = [0, 0, 0, 10, 10, 10, 10]
+    samples, edges = clean_branch(codes, offset=0)
+    stop = samples[-1] + PERIOD
+    gapped = np.append(edges[:4], edges[4:] + PERIOD / 2 + extra_lsb * LSB)
+    count, reasons = measure.code_faults(gapped, samples, codes, 0, 0, stop, tolerance_lsb=4.0,
+                                         max_latency=0)
+    assert any(reason.startswith("lost pulse") for reason in reasons) == lost
+
+
+def test_code_faults_largest_steps_lose_nothing():
+    codes = [0, 0, 0, 127, 127, 254, 254, 126, 126]
+    samples, edges = clean_branch(codes, offset=0)
+    assert np.diff(edges).max() == pytest.approx(PERIOD + 127 * LSB)
+    assert measure.code_faults(edges, samples, codes, 0, 0, samples[-1] + PERIOD)[0] == 0
+
+
+@pytest.mark.parametrize("shift_lsb, text", [(9.0, "9.0 LSB late"), (-9.0, "8.0 LSB early")])
+def test_code_faults_names_late_and_early_edges(shift_lsb, text):
+    codes = [0, 0, 0, 96, 97, 98, 99, 100, 101, 101, 101]
+    samples, edges = clean_branch(codes, offset=10)
+    edges[5] += shift_lsb * LSB
+    count, reasons = measure.code_faults(edges, samples, codes, 10, 0, samples[-1] + PERIOD)
+    # the edge of code 98 moved, and the nearer of codes 97 and 98 counts
+    assert count == 1 and f"is {text} against codes [97, 98]" in reasons[0]
+
+
 @pytest.mark.parametrize("samples,codes", [([0, 1e-9], [3]), ([0, 0], [3, 4]), ([0, 1e-9], [3, 256])])
 def test_code_faults_rejects_bad_samples(samples, codes):
     with pytest.raises(MeasureError):

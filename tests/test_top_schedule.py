@@ -41,3 +41,30 @@ def test_schedule_holds_the_cases(seed, first):
     assert sorted(step for step in made if -116 <= step <= -96) == [-116, -106, -96]
     # the power window sees both branches change code every cycle
     assert 0 not in made[-top.POWER_CYCLES:]
+
+
+def test_small_steps_on_both_branches():
+    first, second = (top.schedule(seed, code, top.STEPS, small)
+                     for seed, code, small in zip(top.SEEDS, top.CALIBRATION_CODES, top.SMALL_STEPS))
+    lead = top.SETTLE + top.CALIBRATION + top.RANDOM
+    assert len(first) == len(second) == lead + top.SMALL + top.TAIL
+    assert top.SMALL == len(top.SMALL_STEPS[1]) == 24
+
+    # the random steps and the power window are those of the run without small steps
+    assert first[:lead] == top.schedule(top.SEEDS[0], top.CALIBRATION_CODES[0])[:lead]
+
+    # branch 1: +1 every cycle across code 0, then +2 to +7 each from a held code
+    ones = steps(first[lead:lead + 12])
+    assert first[lead] == 250 and ones == [1] * 11 and 0 in first[lead:lead + 12]
+    assert steps(first[lead + 11:lead + 24]) == [0, 2, 0, 3, 0, 4, 0, 5, 0, 6, 0, 7]
+
+    # branch 2: +1 every second cycle, then +8 from a held code and +1 every cycle
+    assert steps(second[lead - 1:lead + 12]) == [1, 0] * 6
+    assert steps(second[lead + 11:lead + 24]) == [0, 8] + [1] * 10
+
+
+def test_small_step_kinds():
+    generator = np.random.default_rng(1)
+    assert top.next_code("up_1", 255, generator) == 0
+    assert top.next_code("up_8", 100, generator) == 108
+    assert top.next_code("at_250", 17, generator) == 250
