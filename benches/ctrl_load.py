@@ -21,7 +21,7 @@ WAKE_PERIOD = 2.5e-9
 OFFSETS = np.linspace(-0.5e-9, 0.5e-9, 6)
 MUX_LEAD = 0.6e-9
 PULSE = PERIOD / 2
-# codes are read just before the next load, because a step of zero or more reaches sel and therm about
+# codes are read just before the next load, because a step of +32 or more reaches sel and therm about
 # 2 ns after the falling edge of bclk at slow_1p08V_85C
 READ_AFTER = 5.0e-9
 HIGH, LOW = 0.8, 0.2

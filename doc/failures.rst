@@ -267,6 +267,28 @@ Code-dependent phase error of about 3 LSB at typical
    typical (``signoff sim``, schematic branches on the extracted line) counted no fault, with every
    settled edge within 1.63 LSB of its code.
 
+Small steps up lost pulses
+   A step of zero or more was loaded on the falling edge of the passed pulse. y is high 2.99 to
+   3.02 ns of the 5 ns period at typical, and upd followed the falling edge by 0.39 to 0.41 ns.
+   arm's replica settled 1.20 to 1.28 ns later, 4.84 to 4.98 ns after the pulse's rising edge,
+   while a step of +1 brings the next edge 5.02 ns after it. arm closed on that edge before the
+   replica had settled, so a step of +1 to about +8 lost a pulse or passed the next one late, and
+   ``top`` at typical counted 26 faults on its small steps. Steps of +1 to +31 are now loaded on
+   the rising edge, like steps below zero. The new taps are then already high, and the replica
+   settles 1.81 to 1.90 ns after the rising edge at typical, long before the next edge. ``top``
+   counted no fault at typical and none in its small steps at slow_1p08V_85C and slow_1p08V_m40C.
+   At fast_1p32V_m40C the small steps lost no pulse, and their edges carry the corner's static
+   error of 4.2 to 6.5 LSB.
+
+   Steps of +32 and more still load on the falling edge, because at fast a new tap that rises
+   after arm has re-armed passes a second edge in the same cycle (R21). A rule that loaded +1 to
+   +63 on the rising edge also gave no fault at typical and none in the small steps at
+   slow_1p08V_85C, but it was not run at fast, where the replica settles earlier than the 93 to 97
+   LSB of typical, and +31 keeps an estimated 0.7 ns to spare there. At both slow corners the
+   falling-edge loads settle 6.15 to 6.41 ns after the edge, so a step up to about +75 loaded there
+   still loses its next edge (+34 gave a period of 10.70 ns at slow_1p08V_m40C, and +72 one of
+   11.38 ns at slow_1p08V_85C).
+
 Logic
 -----
 

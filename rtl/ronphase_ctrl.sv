@@ -124,11 +124,13 @@ module ronphase_branch #(
   logic [3:0] fine;
   logic [7:0] rise_part, fall_part;
   logic rise_toggle, fall_toggle;
-  logic load_clk, rise_enable, fall_enable, rise_clk, fall_clk;
+  logic small_step, load_clk, rise_enable, fall_enable, rise_clk, fall_clk;
 
   // copy choice
   // the mux A edge comes 0.5 ns or more before the load, so the taps that it samples are settled
-  // by the time the copy is chosen. R0 changes near P0 rising and R1 near P0 falling.
+  // by the time the copy is chosen. R0 changes near P0 rising and R1 near P0 falling. A load on
+  // the rising edge can glitch mux A's output and clock this flop again within the cycle, which is
+  // harmless because that pulse makes no falling-edge load and the next mux A edge comes first.
   always_ff @(posedge a or negedge en)
     if (!en) quadrant <= '0;
     else     quadrant <= {~q0, ~(q0 ^ q4)};
@@ -139,26 +141,29 @@ module ronphase_branch #(
   // taken from READY also reaches a simulation in which EN is low from time zero.
   assign load_clk = bclk & ready;
 
-  // load by the step's sign
+  // load by the step's size
   // the applied code is the XOR of a part set on the rising edge and a part set on the falling
   // edge, so each select bit changes once and never glitches when the two edges alternate.
-  // A step below zero is applied on the rising edge, any other change on the falling edge.
+  // A step below zero or of +1 to +31 is applied on the rising edge, while the new taps are already
+  // high, so arm re-arms long before the next edge. A larger step up waits for the falling edge,
+  // because its new taps can rise after arm has re-armed at fast and pass a second edge.
   assign code = rise_part ^ fall_part;
   assign step = next - code;
+  assign small_step = step[7:5] == 3'b000 && step != '0;
 
   // clock gates
   // each part is clocked only by the loads that change it. The enables are held by latches
   // while their clock is active, so a gated clock never glitches.
   always_latch
-    if (!load_clk) rise_enable = step[7];
+    if (!load_clk) rise_enable = step[7] || small_step;
 
   always_latch
-    if (!load_clk) fall_enable = !step[7] && step != '0;
+    if (!load_clk) fall_enable = !step[7] && !small_step && step != '0;
 
   assign rise_clk = load_clk & rise_enable;
   assign fall_clk = load_clk & fall_enable;
 
-  // only a step above zero reads captured, so captured loads on the rising edge of the fall
+  // only a falling-edge load reads captured, so captured loads on the rising edge of the fall
   // part's own gated clock
   always_ff @(posedge fall_clk or negedge ready)
     if (!ready) captured <= '0;

@@ -64,12 +64,12 @@ module branch_rules_tb;
     random_code = 8'($random(seed));
   endfunction
 
-  // directed steps around the sign boundary, else a random code
+  // directed steps around the sign and size boundaries, else a random code
   function automatic logic [7:0] next_code(input logic [7:0] applied);
     int choice;
-    logic [7:0] steps[7] = '{8'd0, 8'd0, 8'd1, 8'd255, 8'd127, 8'd128, 8'd129};
-    choice = $unsigned($random(seed)) % 10;
-    next_code = choice < 7 ? applied + steps[choice] : random_code();
+    logic [7:0] steps[9] = '{8'd0, 8'd0, 8'd1, 8'd31, 8'd32, 8'd255, 8'd127, 8'd128, 8'd129};
+    choice = $unsigned($random(seed)) % 12;
+    next_code = choice < 9 ? applied + steps[choice] : random_code();
   endfunction
 
   logic [7:0] applied = '0;
@@ -81,7 +81,7 @@ module branch_rules_tb;
     int other = (quadrant + 1 + $unsigned($random(seed)) % 3) % 4;
     logic [7:0] chosen, unused, rise_code;
     bit from_r0 = TABLE[quadrant];
-    bit negative;
+    bit rising;
 
     {q0, q4} = taps_of(quadrant);
     chosen = next_code(applied);
@@ -95,20 +95,21 @@ module branch_rules_tb;
     check_outputs(applied, "before the rising edge");
     clear_changes();
     if (!loading) chosen = applied;
-    negative = 8'(chosen - applied) >= 8'd128;
-    rise_code = negative ? chosen : applied;
+    // below zero or +1 to +31 on the rising edge, the rest on the falling edge
+    rising = 8'(chosen - applied) >= 8'd128 || (chosen != applied && 8'(chosen - applied) < 8'd32);
+    rise_code = rising ? chosen : applied;
 
     #0.1 bclk = 1'b1;
     #0.1 check_outputs(rise_code, $sformatf("after the rising edge, %h to %h", applied, chosen));
     #0.3 a = 1'b0;
     #0.2 r0 = random_code();
     r1 = random_code();
-    #1.3 check_half(negative, "rising half");
+    #1.3 check_half(rising, "rising half");
     clear_changes();
 
     #0.1 bclk = 1'b0;
     #0.1 check_outputs(chosen, $sformatf("after the falling edge, %h to %h", applied, chosen));
-    pending_fall_toggles = !negative && chosen != applied;
+    pending_fall_toggles = !rising && chosen != applied;
     if (loading) begin
       loads++;
       quadrant_loads[quadrant]++;
