@@ -502,6 +502,12 @@ function_corners
    3. The line locked below the knee at the slow corners: 0, 9, 6 and 13; at slow the edges lie
       up to 107 LSB off after large steps, and at fast 4.2 to 6.2 LSB off, as the tap balance was
       set on the earlier line at typical.
+   4. Steps of +1 to +31 loaded on the rising edge, in ``top`` with 24 cycles of small steps and
+      periods over 1.5T + 4 LSB counted as lost pulses: 0, 14, 11 and 22. The small steps pass at
+      both slow corners and lose no pulse at fast, where every fault is the static error of 4.2 to
+      6.5 LSB. At slow the falling-edge loads settle 6.15 to 6.41 ns after the edge, so the random
+      steps of +34 and +72 lose their next edge, and periods of 7.75 to 8.15 ns and edges 45 to
+      107 LSB off follow the large steps.
 
 power
    1. First circuit: 1.209 mW.
