@@ -278,6 +278,28 @@ First S edge after a mid-segment load at slow
    ``lock`` reads 0.08, 0.26, 0.23 and 0.05 LSB (typical, slow 85 C, slow -40 C, fast), with
    READY where it was (130.2, 170.4, 160.4 and 105.1 ns).
 
+Small steps up lost pulses
+   A step of zero or more was loaded on the falling edge of the passed pulse. y is high 2.99 to
+   3.02 ns of the 5 ns period at typical, and upd followed the falling edge by 0.39 to 0.41 ns.
+   arm's replica settled 1.20 to 1.28 ns later, 4.84 to 4.98 ns after the pulse's rising edge,
+   while a step of +1 brings the next edge 5.02 ns after it. arm closed on that edge before the
+   replica had settled, so a step of +1 to about +8 lost a pulse or passed the next one late, and
+   ``top`` at typical counted 26 faults on its small steps. Steps of +1 to +31 are now loaded on
+   the rising edge, like steps below zero. The new taps are then already high, and the replica
+   settles 1.81 to 1.90 ns after the rising edge at typical, long before the next edge. ``top``
+   counted no fault at typical and none in its small steps at slow_1p08V_85C and slow_1p08V_m40C.
+   At fast_1p32V_m40C the small steps lost no pulse, and their edges carry the corner's static
+   error of 4.2 to 6.5 LSB.
+
+   Steps of +32 and more still load on the falling edge, because at fast a new tap that rises
+   after arm has re-armed passes a second edge in the same cycle (R21). A rule that loaded +1 to
+   +63 on the rising edge also gave no fault at typical and none in the small steps at
+   slow_1p08V_85C, but it was not run at fast, where the replica settles earlier than the 93 to 97
+   LSB of typical, and +31 keeps an estimated 0.7 ns to spare there. At both slow corners the
+   falling-edge loads settle 6.15 to 6.41 ns after the edge, so a step up to about +75 loaded there
+   still loses its next edge (+34 gave a period of 10.70 ns at slow_1p08V_m40C, and +72 one of
+   11.38 ns at slow_1p08V_85C).
+
 Logic
 -----
 
@@ -396,6 +418,15 @@ Wake-up phase against an early final phase
    On the same circuit it read 1.16 LSB at slow_1p08V_85C. The run stops 60 ns after READY and
    takes 22 to 28 minutes of one core a corner, against about 35 for the 230 ns run.
 
+``top`` without small steps
+   The steps of ``top`` were random codes, steps near -128, +64 to +127 and held codes, so none of
+   its runs held a step of +1 to +8, the kind that a real outphasing signal makes every cycle.
+   ``top`` now adds 24 cycles of small steps after its random ones: +1 every cycle across code 0
+   and +2 to +7 from held codes on branch 1, and +1 every second cycle, +8 from a held code and +1
+   every cycle on branch 2. ``code_faults`` names late and early edges and counts a period longer
+   than 1.5T + 4 LSB as a lost pulse. On the circuits of that time the run at typical counted 26
+   faults: 17 lost pulses and 9 edges 7.6 to 16.4 LSB late.
+
 Open failures
 -------------
 
@@ -491,6 +522,12 @@ function_corners
    3. The line locked below the knee at the slow corners: 0, 9, 6 and 13; at slow the edges lie
       up to 107 LSB off after large steps, and at fast 4.2 to 6.2 LSB off, as the tap balance was
       set on the earlier line at typical.
+   4. Steps of +1 to +31 loaded on the rising edge, in ``top`` with 24 cycles of small steps and
+      periods over 1.5T + 4 LSB counted as lost pulses: 0, 14, 11 and 22. The small steps pass at
+      both slow corners and lose no pulse at fast, where every fault is the static error of 4.2 to
+      6.5 LSB. At slow the falling-edge loads settle 6.15 to 6.41 ns after the edge, so the random
+      steps of +34 and +72 lose their next edge, and periods of 7.75 to 8.15 ns and edges 45 to
+      107 LSB off follow the large steps.
 
 power
    1. First circuit: 1.209 mW.
