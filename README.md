@@ -8,8 +8,8 @@ the sixteen taps, selects taps k and k+1 with two multiplexers (static NAND tree
 decode of the four MSBs, their pull-down stacks mirrored), and interpolates between them with sixteen inverter slices on the four
 LSBs. The line (dline) is drawn in Magic, and every macro bench simulates its extracted netlist. A SystemVerilog block
 sequences wake-up and loads each branch's code once per output cycle, on the rising edge of the
-passed pulse. A step below zero reaches the selects at once and any other change on the pulse's
-falling edge, and arm passes the next edge of y only once a replica of the update path has caught
+passed pulse. A step below zero or of +1 to +31 reaches the selects at once, a larger step up on
+the pulse's falling edge, and arm passes the next edge of y only once a replica of the update path has caught
 up with the change.
 
 ```
@@ -30,8 +30,7 @@ up with the change.
 Every figure below comes from the one `make test` that `.ci/run` made on a clean clone of commit
 266468e, whose circuits are this revision's. dline is drawn, and every macro bench simulates its
 extracted netlist (capacitance only); every other analog block is its transistor-level schematic,
-and ctrl runs through d_cosim with its output delays from the kit's Liberty at that corner in
-``top`` (the ``lock`` deck keeps the typical delays at every corner). No model exists yet. The
+and ctrl runs through d_cosim with its output delays from the kit's Liberty at that corner. No model exists yet. The
 verdicts were SIGNOFF PASS for `signoff/dline.toml` and SIGNOFF OPEN for `signoff/ronphase.toml`:
 `function_typical`, `startup`, `wakeup_time` and `wakeup_phase` are met, and every other row stands
 in `signoff/pending` with its reason.
@@ -78,8 +77,14 @@ those do not bracket it. ``dnl`` and ``skew`` run the line at that vctl and both
 ctrl. The ``dnl`` figures are the worst of both branches over codes 128 to 144, and ``skew`` gives
 each sample's worst over all sixteen segments at code 8 of each. The ``top`` bench starts from near
 lock, holds the first code 3 cycles, calibrates over 3, then runs 12 steps on each branch, random and
-with held codes, -180° and +90° to +179° steps and new taps rising just after the switch. Its macro
-run uses reltol 3e-3. ``lock`` runs the macro from EN to 230 ns.
+with held codes, -180° and +90° to +179° steps and new taps rising just after the switch, then
+24 cycles of small steps up: +1 every cycle across code 0, +1 every second cycle, and +2 to +8 from
+held codes. An output period longer than 1.5T + 4 LSB counts as a lost pulse. Its macro run uses
+reltol 3e-3. ``lock`` runs the macro from EN, with PH1 = 37 and PH2 = 200 held from time zero and
+ctrl's delays from the Liberty at its corner, and stops 60 ns after READY. It takes each output's
+final phase from its last four edges, and gives ``wakeup_phase`` (the farthest edge from READY on,
+the first included) only once the line delay and both output phases move by less than 0.05 LSB a
+cycle over the last six cycles.
 
 Outside CI, `signoff run signoff/crossed/ronphase_ctrl_load.toml` (ctrl's synthesised netlist on
 kit-cell transistors, six loads of branch 1 across P4's rising edge) gave SIGNOFF PASS with no mixed
