@@ -212,6 +212,13 @@ Trim step of 12 to 13 ps
    The first trim units were too large for the driver. Smaller units and a stronger driver give
    about 5 ps a step.
 
+Trim step of 4 ps
+   With the trim at 0, each TRIM1 bit alone moved S1 by +4.09, +7.93, +15.75 and -33.55 ps at
+   typical (``trimstep``), 3.9 to 4.2 ps a step, so the trim covered -33.5 to +27.8 ps. The sense
+   and the weights were right, and the load stages behind the switches on n2 were too small. Load
+   stages of 0.27/0.54 um in place of 0.15/0.3 um give 4.93 to 5.27 ps a step and -42.2 to
+   +34.8 ps. They slow the rise of n2 by about a tenth.
+
 Transmission-gate mux edge
    The transmission-gate tree gave a 2 V/ns output edge, which turned the reading inverter's
    threshold spread and the gates' resistance spread into about 6 ps a path, and a two-level
