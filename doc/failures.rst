@@ -426,6 +426,15 @@ Branch skew at equal codes
    tap buffer's input, halved for the line's speed, has about 11 mV of threshold spread, 5 to 6 ps
    at the lock slope against its 2 ps share.
 
+Pump matching loop near oscillation
+   The loop that sets the down sources' trim gate bn, through the replica's trimmed half unit and
+   back to the amplifier, has 1.4 degrees of phase margin at slow_1p08V_m40C (vctl 0.58 V) and 10
+   to 12 degrees at the other corners (``pumploop``). bn and the replica's middle node rep are
+   both high-impedance nodes, so the 0.6 pF on bn is not a dominant pole and two poles lie below
+   the 60 to 140 MHz crossover. A resistor in series with the capacitor gives the loop a clear
+   margin in the pump alone, but each version tried let the fast wake-up overshoot further, and
+   none was taken.
+
 ctrl power doubled
    Loading by the step's sign needs a captured code and two XOR parts in each branch register, so
    ctrl grew from 61 to 97 flip-flops, 84 of them clocked every cycle, and its replay at typical
@@ -491,3 +500,16 @@ branch_skew
    1. First circuit: sigma 44 ps over 19 samples.
    2. Branch path sized for mismatch: -60.3 to +44.4 ps at three sigma.
    3. Mirrored mux stacks and balanced tap wiring: -67.4 to +60.6 ps at three sigma.
+
+pump_loop_margin
+   1. A rhigh of about 9 kohm in series with the 0.6 pF on bn: the crossover rose to 360 to
+      580 MHz and the least margin read 39 degrees at slow -40 C and 42 at fast (pump alone).
+      About 18 kohm left 10 degrees. Neither was run in the macro.
+   2. A 1 um rhigh (about 3.3 kohm) from bn to 0.85 pF, with the down sources' trimmed gates on
+      the capacitor side: 65 to 74 degrees, the pump's up and down within 2.5 to 2.8 % as before,
+      and the line bench's loop gains unchanged (0.32, 0.17, 0.17 and 0.54). The lock run at
+      slow_1p08V_m40C read 23.04 ps, 0.03 LSB and READY at 165.2 ns, but at fast_1p32V_m40C the
+      line overshot 4.51 LSB against 1.54, as vctl fell 6 mV below its final value after the
+      last acquisition step. Left out.
+   3. The same resistor with the 0.6 pF: 56 to 66 degrees, but the overshoot at fast read
+      2.57 LSB (static error 5.32 ps, READY at 100.2 ns). Left out.
