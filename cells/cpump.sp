@@ -44,8 +44,8 @@ xea em rep et vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $
 xeb bn vctl et vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xec em em vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xed bn em vdda vdda sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xet et bt vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half a unit, which keeps the amplifier slower than the replica node
-xcc bn vss cap_cmim w=20u l=20u $ about 0.6 pF, the loop's dominant pole
+xet et bt vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half a unit
+xcc bn vss cap_cmim w=20u l=20u $ about 0.6 pF, which is not a dominant pole because rep is a high-impedance node too
 xbnoff bn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * up source, always on, steered to the filter while up and to the held copy otherwise
