@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases by
 hand. A second reading of the plan against the specification added cases C1 to C3. The first
 circuit was then measured block by block at the four corners, and a review of the revised plan
-added R11 to R26. Each finding
+added R11 to R26. The corners revision was measured and reviewed again (R27 to R44), and the plan
+was revised from it. Faults found later in runs of the macro and its blocks are F1 to F3. Each finding
 below holds its failing case, its severity, the fix taken (or the reason for none) and the bench
 or run that covers it. A finding whose covering run is not built yet says so, and its part stands
 in ``signoff/pending``.
@@ -37,8 +38,8 @@ in ``signoff/pending``.
        a 0.3 ns pulse.
      - high
      - arm enables the output on the branch's own falling edge after READY.
-     - ``lock`` bench, branch 1 at 0x80, ``phase_at_ready_lsb``. The first passed pulse after READY
-       only loads the code, so S starts with the presented code (0.48 LSB at typical)
+     - ``lock`` bench, PH1 = 37 and PH2 = 200 held through the wake-up, ``phase_at_ready_lsb``. The
+       first two passed pulses after READY are held, so S starts with the settled code (F2)
    * - R4
      - With a slow shared node, 0x08 to 0x50 put y at 0.48 of the swing when P5 rose 206 ps after
        the switch, so a partial clock could split sel from therm.
@@ -197,9 +198,9 @@ in ``signoff/pending``.
      - Under a rule that loads every code on the rising edge, a positive step above about +100° at
        fast passed an early switch edge (0x00 to 0x70 gave a period of 0.44 T).
      - high
-     - The step's sign sets the switch: below zero on the rising edge of the passed pulse, zero or
-       more on its falling edge. The applied code is the XOR of a rising-edge part and a
-       falling-edge part, so no select bit glitches.
+     - The step sets the switch: below zero or +1 to +31 on the rising edge of the passed pulse
+       (F1), +32 or more on its falling edge. The applied code is the XOR of a rising-edge part and
+       a falling-edge part, so no select bit glitches.
      - ``top`` with +90° to +179° steps (``tests/test_ctrl_rules.py`` checks the rule in RTL). The
        fast corner is pending
    * - R22
@@ -240,3 +241,130 @@ in ``signoff/pending``.
      - The jitter bench takes its vctl from the same sweep as ``line``, ``skew`` and ``dnl``, which
        fails when T/2 is out of the line's range.
      - ``jitter`` at every corner
+   * - R27
+     - At slow_1p08V_85C a -128 step reached the selects 2.35 ns after the old tap edge against a
+       window of 0.3 to 1.4 ns, and a step of +36 gave a 10.7 ns period.
+     - high
+     - Negative steps loaded by the branch's mux A edge and the rest by a tap-relative clock (ldclk).
+       Not built.
+     - ``top`` at the slow corners, function_corners (pending)
+   * - R28
+     - Held-out outphasing codes lost edges and put edges 5 to 12 LSB late after small steps, which
+       random codes seldom make.
+     - high
+     - ``top`` runs small steps up (F1). Runs of small steps that turn are not built.
+     - ``top`` function_typical and function_corners
+   * - R29
+     - The ``dnl`` bench changed every code 3.75 ns after its sample, so at slow a -16 step raced the
+       update path and dnl_min read -7.5 LSB.
+     - high
+     - Each code loaded where ctrl's rule loads it. Not built.
+     - ``dnl`` at the slow corners (pending)
+   * - R30
+     - At slow P8 carried a tap wire and load that ref lacked, and up drove a gate that dn did not, so
+       the loop locked about 21 to 23 ps off.
+     - high
+     - Equal loads on both detector inputs and on up and dn, a shorter reset path, ref saved by
+       ``lock``. Not built in full.
+     - ``lock`` static_phase_error (pending)
+   * - R31
+     - At fast the bias lag left the acquisition current on through the in-window pulse, and the line
+       overshot 1.54 LSB.
+     - high
+     - Acquisition current only on pulses longer than the reset pulse plus about 4 LSB. Not built.
+     - ``lock`` loop_stability at fast (pending)
+   * - R32
+     - Tap P0 sat about 5 LSB from the other taps at fast, because the static dummy on the last stage
+       was balanced at typical.
+     - high
+     - A ninth dummy stage loads the last stage. Not built.
+     - ``top`` at fast, function_corners (pending)
+   * - R33
+     - The per-branch tap buffer's input read the tap with 19.7 mV of threshold spread, 8.4 ps a path
+       against a 2 ps share.
+     - high
+     - One input stage per tap shared by both branches. Not built.
+     - ``skew`` branch_skew (pending)
+   * - R34
+     - Skew read fine code 8, which averages two buffers and two legs, and not fine 0, the worst case.
+     - medium
+     - Skew at fine 0 in every segment. Not built.
+     - ``skew`` (pending)
+   * - R35
+     - The macro drew 1.957 mW against 1.2 mW, and sizing alone reaches about 1.55 mW.
+     - high
+     - Only taps k and k+1 switch, one-hot multiplexers, no interpolator capacitor, lockdet stopped
+       after READY. Not built.
+     - ``top`` power (pending)
+   * - R36
+     - ``top``'s power window did not change every load's code with steps of both signs, and ctrl's
+       input pins were unloaded.
+     - medium
+     - A window in which every load changes code, with pin loads and the replay from the macro's
+       state. Not built.
+     - ``top`` power (pending)
+   * - R37
+     - ``layout/dline.tcl`` with its placer and track planner has no common-centroid stage or replica
+       device.
+     - high
+     - A short script with one hand-drawn common-centroid stage tile placed nine times. Not built.
+     - ``dline.toml`` drc, lvs and ``line`` on the extracted line
+   * - R38
+     - Sign-off took 358 to 434 core-minutes, with lock runs 54 to 119 ns past READY.
+     - high
+     - ``lock`` stops 60 ns after READY. ``set xtrtol=7`` and skew without the line are not built.
+     - ``.ci/run``'s core-minutes, bench_time (pending)
+   * - R39
+     - ``make`` on a fresh clone stops for want of ``build/layout/dline.gds``.
+     - medium
+     - ``all`` builds the layout too. Not built.
+     - ``make`` on a fresh clone (not run)
+   * - R40
+     - A load on the mux A edge can close arm's latch on its own cycle's edge, and lands late at slow.
+     - high
+     - upd reaches arm's comparison through a latch open while y is high. Not built, as the mux A load
+       of R27 is not.
+     - ``update`` bench (not built)
+   * - R41
+     - A clock taken from tap k+7 reads a stage that never switches, and its own select change can
+       clock it.
+     - high
+     - Tap k+7's stage switches, and the load clock is armed by each mux A edge for one edge. Not
+       built.
+     - ``update`` bench (not built)
+   * - R42
+     - The revised power budget was under its own evidence (1.35 to 1.47 mW).
+     - high
+     - The SoC's launch flip-flops stand in for R0, budgets from measured figures. Not built.
+     - ``top`` power (pending)
+   * - R43
+     - The revised bench table was under its own arithmetic (``update`` over every step 560 to 790
+       core-minutes).
+     - medium
+     - ``update`` on the windows' edge steps in CI, the full sweep outside. Not built.
+     - ``.ci/run``'s core-minutes (pending)
+   * - R44
+     - One trim per die cannot remove spread that differs from segment to segment (36% of eight-die
+       runs over 10 ps at typical).
+     - high
+     - The untrimmable spread gets 1.4 ps a path. Not built.
+     - ``trim`` trimmed_skew (not built, pending)
+   * - F1
+     - Steps of +1 to +8, loaded on the passed pulse's falling edge, let arm's replica settle 4.84
+       to 4.98 ns after the edge, too late for the next one (26 faults at typical).
+     - high
+     - Steps of +1 to +31 load on the rising edge, while the new taps are already high.
+     - ``top``, small steps up at every corner
+   * - F2
+     - The first S2 edge after READY for code 200 came 1.16 LSB early at slow_1p08V_85C, because S
+       followed the first edge after the load from the reset code.
+     - high
+     - arm holds S through a second passed pulse after READY.
+     - ``lock`` ``phase_at_ready_lsb`` at every corner
+   * - F3
+     - The pump's matching amplifier loop had 1.4 degrees of phase margin at slow_1p08V_m40C,
+       because bn and rep are both high-impedance nodes. The trim step was 4.0 ps, now 5 ps.
+     - high
+     - Not fixed. Series-RC compensations gave 54 to 74 degrees, but each worsened the fast
+       overshoot or the typical static error.
+     - ``pumploop`` at every corner, ``lock`` loop_stability

@@ -570,3 +570,9 @@ pump_loop_margin
       last acquisition step. Left out.
    3. The same resistor with the 0.6 pF: 56 to 66 degrees, but the overshoot at fast read
       2.57 LSB (static error 5.32 ps, READY at 100.2 ns). Left out.
+   4. The same resistor and 0.6 pF with the down sources' trimmed gates on bn, the amplifier's
+      side: 54.3 to 63.5 degrees, the pump's up and down within 2.5 to 2.8 %. The lock runs read
+      an overshoot of 1.29 LSB at fast_1p32V_m40C (1.50 without the resistor, same bench) and
+      22.28 ps, 0.02 LSB and 0.29 LSB of wake-up phase at slow_1p08V_m40C, but a static error of
+      10.23 ps at typical against 9.18 without it, over the 10 ps limit. Why bn's resistor moves
+      the typical offset was not found. Left out.

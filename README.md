@@ -135,7 +135,7 @@ pytest, klayout), also numpy for the interpreter that runs `signoff`, and calls 
 | CKP, CKN | input | 200 MHz reference, complementary CMOS levels, 50% duty |
 | EN | input | asynchronous. Low selects power-down and resets the logic. ctrl has no power-on reset, so EN must be held low while VDDA and VDDD come up, and the wake-up starts from EN rising after that |
 | PH1[7:0], PH2[7:0] | input | codes, sampled on the rising edge of CKP. Bits [7:4] select segment k and bits [3:0] the fine code |
-| TRIM1[3:0], TRIM2[3:0] | input | static two's-complement output delay trim, about 5 ps a step |
+| TRIM1[3:0], TRIM2[3:0] | input | static two's-complement output delay trim of about 5 ps a step, -42.2 to +34.8 ps at typical (``trimstep``) |
 | S1, S2 | output | phase-modulated clocks, each driving one PA-driver input. Low in power-down and until READY |
 | READY | output | asserted once both outputs carry their codes' phases |
 
