@@ -20,7 +20,8 @@ def main():
     corner = macro.Corner()
     vctl, tap_phase = line.lock_vctl(corner)
 
-    expected, changes = line.schedule(CODES, tap_phase, line.CLOCK_START + PERIOD, change_after=CHANGE_AFTER)
+    # arm holds the first two passed pulses, so S starts with the third
+    expected, changes = line.schedule(CODES, tap_phase, line.CLOCK_START + 2 * PERIOD, change_after=CHANGE_AFTER)
     stop = expected[-1] + CHANGE_AFTER
     data = line.run_branches(corner, vctl, [CODES, CODES], [changes, changes], stop, "skew",
                              "ronphase branches at equal codes on the line")

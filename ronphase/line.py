@@ -461,7 +461,7 @@ def branch_lines(branch):
 def run_branches(corner, vctl, codes, times, stop, name, title, step=STEP, vectors=()):
     """The line at vctl and both branches, branch b taking codes[b][j] from times[b][j] on, until stop.
 
-    READY rises after the operating point, so arm starts from reset and S from its second passed pulse.
+    READY rises after the operating point, so arm starts from reset and S from its third passed pulse.
     Returns the data, with v(s1), v(s2) and LINE_VECTORS."""
     if len(codes) != 2 or len(times) != 2:
         raise MeasureError("run_branches: codes and times for two branches expected")
