@@ -28,39 +28,44 @@ up with the change.
 ## Results
 
 Every figure below comes from the one `make test` that `.ci/run` made on a clean clone of commit
-266468e, whose circuits are this revision's. dline is drawn, and every macro bench simulates its
-extracted netlist (capacitance only); every other analog block is its transistor-level schematic,
-and ctrl runs through d_cosim with its output delays from the kit's Liberty at that corner. No model exists yet. The
-verdicts were SIGNOFF PASS for `signoff/dline.toml` and SIGNOFF OPEN for `signoff/ronphase.toml`:
-`function_typical`, `startup`, `wakeup_time` and `wakeup_phase` are met, and every other row stands
-in `signoff/pending` with its reason.
+337aee1, except ``skew``, whose bench failed in that run and was mended in the next commit. dline
+is drawn, and every macro bench simulates its extracted netlist (capacitance only); every other
+analog block is its transistor-level schematic, and ctrl runs through d_cosim with its output delays
+from the kit's Liberty at that corner. No model exists yet. The verdicts were SIGNOFF PASS for
+`signoff/dline.toml` and SIGNOFF OPEN for `signoff/ronphase.toml`: `function_typical`, `startup`,
+`wakeup_time`, `wakeup_phase` and `trim_step` are met, and every other row stands in
+`signoff/pending` with its reason.
 
 | row | limit | typical | slow 85 C | slow -40 C | fast -40 C | met |
 |---|---|---|---|---|---|---|
 | function_typical, code faults | 0 | 0 | | | | yes |
-| function_corners, code faults | 0 | 0 | 9 | 6 | 13 (edges 4.2 to 6.2 LSB off) | no |
-| power (mW) | 1.2 | 1.957 (analog 1.364, ctrl 0.593) | | | | no |
-| dnl_max (LSB), codes 128 to 144 | 0.8 | 0.099 | 1.018 | 1.478 | 0.241 | no |
-| dnl_min (LSB), codes 128 to 144 | -0.8 | -0.226 | -7.547 | -7.251 | -0.334 | no |
-| static_phase_error (ps), line delay from s0p rising to P8 rising (the eight stages that the loop locks) against T/2 | 10 | 7.20 | 21.39 | 22.72 | 4.96 | no |
-| wakeup_time (ns) | 200 | 130.2 | 170.2 | 160.2 | 105.2 | yes |
-| wakeup_phase (LSB) | 1 | 0.61 | 0.27 | 0.41 | 0.11 | yes |
+| function_corners, code faults | 0 | 0 | 14 | 11 | 22 (edges 4.1 to 6.4 LSB off) | no |
+| power (mW) | 1.2 | 1.987 (analog 1.371, ctrl 0.617) | | | | no |
+| dnl_max (LSB), codes 128 to 144 | 0.8 | 0.110 | 1.027 | 1.458 | 0.242 | no |
+| dnl_min (LSB), codes 128 to 144 | -0.8 | -0.239 | -7.514 | -7.227 | -0.331 | no |
+| static_phase_error (ps), line delay from s0p rising to P8 rising (the eight stages that the loop locks) against T/2 | 10 | 9.996 | 21.44 | 22.42 | 3.15 | no |
+| wakeup_time (ns) | 200 | 130.2 | 170.4 | 160.4 | 105.1 | yes |
+| wakeup_phase (LSB) | 1 | 0.12 | 0.19 | 0.21 | 0.09 | yes |
 | startup (ns) | 2.25 | 0.949 | 1.521 | 1.487 | 0.620 | yes |
-| loop_stability (LSB) | 1 | 0.02 | 0.03 | 0.02 | 1.54 | no |
-| branch_skew (ps), mean ± 3σ | ±40 | -3.4 ± 70.0 over 20 samples (-73.4 to +66.6) | | | | no |
-| jitter (ps rms, stretch, estimate from .noise) | 2 | no value | 3.65 | 3.30 | no value | no |
-| pd_current (µA, stretch, at 85 C) | 1 | | | | no static figure (75.4 in the window is a settling current from a powered-up start) | no |
+| loop_stability (LSB) | 1 | 0.13 | 0.02 | 0.03 | 1.45 | no |
+| pump_loop_margin (degrees, pump alone, least over vctl) | 45 | 11.1 | 11.6 | 1.4 | 10.5 | no |
+| trim_step (ps, each TRIM1 bit alone) | 4.5 to 5.5 | 5.12, 4.97, 4.93, 5.27 | | | | yes |
+| branch_skew (ps), mean ± 3σ | ±40 | no value in CI (two samples after the mend: -36.3 and +13.0 per-sample worst) | | | | no |
+| jitter (ps rms, stretch, estimate from .noise) | 2 | 4.38 | 3.65 | 3.30 | 4.29 | no |
+| pd_current (µA, stretch, at 85 C) | 1 | | | | no value (the operating point failed) | no |
 
-The line now locks below the bias knee at every corner (vctl 0.49, 0.58, 0.63 and 0.45 V), so
-both slow corners wake up and settle; their static error is 21 to 23 ps. At the slow corners the
-update path, whose mux and slices are not biased from vbn and vbp, leaves edges far off after large
-steps and a DNL step of -7.5 LSB, and at fast the tap balance, set on the earlier line at typical,
-leaves edges 4.2 to 6.2 LSB off. The jitter deck gave no figure at typical and fast: its own copy of
-a line stage and the branch stages still carry the earlier sizes. The ``pdown`` figure of 75.4 µA
-(VDDA 71.1 µA) is not the static power-down current. The bench's operating point is taken before
-ctrl's outputs are evaluated, so the macro starts powered up, and VDDA's current is still settling
-in the 10 to 30 ns window. The static power-down current has not been measured, and the stretch row
-is missed.
+The line locks below the bias knee at every corner (vctl 0.49, 0.58, 0.63 and 0.45 V), and both
+slow corners wake up and settle, with a static error of 21 to 23 ps. The typical static error meets
+its limit by 0.004 ps. At the slow corners the update path, whose mux and slices are not biased from
+vbn and vbp, leaves edges far off after large random steps and a DNL step of -7.5 LSB, and steps of
++32 and more, which load on the falling edge, can still lose their next edge. At fast the tap
+balance, set on the earlier line at typical, leaves edges 4.1 to 6.4 LSB off. The small steps up of
+``top`` lose no pulse at any corner. The pump's matching loop (``pumploop``, opened at the replica's
+trimmed gate) has too little phase margin at every corner, because bn and the replica node rep are
+both high-impedance. The ``pdown`` run failed on its operating point in this run. Its earlier figure
+of 75.4 µA (VDDA 71.1 µA) was not the static power-down current but VDDA's current still settling in
+the 10 to 30 ns window from a powered-up start, so the static power-down current has not been
+measured.
 
 `startup` of `dline.toml`, on the drawn line alone with its real tap loads, is met at every corner,
 with the line's start delay between 0.635 and 1.542 ns. dline measures 297.2 x 19.1 µm (5665 µm²),
@@ -95,21 +100,23 @@ four: start delay 0.92 to 0.98 ns, loop gain 0.26 to 0.40 (0.34 to 0.52 while ac
 2.91 %. ``top`` counted no fault at fast_1p08V_85C and at typical with slow passives, 2 at typical
 with fast passives (edges 4.0 and 4.1 LSB off) and 6 at slow_1p32V_m40C (4.2 to 4.6 LSB off).
 
-Bench times in the CI run of 266468e, as core-minutes of their run folders, with eight runs at once
+Bench times in the CI run of 337aee1, as core-minutes of their run folders, with eight runs at once
 on an eight-core machine:
 
 | bench | core-minutes |
 |---|---|
-| skew | 147 (20 samples, about 7.3 minutes each) |
-| lock | 140 (four corners, to 230 ns) |
-| top | 59 (four corners, with ctrl's transistor replay at typical) |
-| dnl | 56 (four corners) |
-| jitter | 12 (four corners) |
-| line of `dline.toml` | 12 (four corners), and 4 for dline's other checks |
-| pdown | 9 |
+| skew | 152 (20 samples, each stopped by the bench's failure after its line search and branch run) |
+| lock | 124 (four corners, each stopped 60 ns after READY) |
+| top | 122 (four corners of 44 cycles, with ctrl's transistor replay at typical) |
+| dnl | 55 (four corners) |
+| jitter | 11 (four corners) |
+| line of `dline.toml` | 11 (four corners, with dline's other checks) |
+| pdown | 7 |
+| trimstep | 6 (typical) |
+| pumploop | 0.3 (four corners) |
 
-`.ci/run` printed 433.9 simulation core-minutes against the 240 that the project allows, and a
-wall time of 70 minutes.
+`.ci/run` printed 487.9 simulation core-minutes against the 240 that the project allows, and a
+wall time of 89 minutes.
 
 ## Commands
 
