@@ -14,7 +14,7 @@ TAP_START = 1e-9
 CODE = 8
 # two's complement weights of TRIM bits 0 to 3
 WEIGHTS = (1, 2, 4, -8)
-# S starts from the second passed pulse after READY, so the first cycles are left out
+# arm holds the first two passed pulses after READY, so the first cycles are left out
 SETTLE_CYCLES = 4
 # each trim setting holds for three cycles, of which the last two are read
 SEGMENT_CYCLES = 3
@@ -36,11 +36,6 @@ def tap_lines(vddd):
 
 def static_input(name, level, vddd):
     return [f"v{name} {name}_source 0 {vddd if level else 0}", f"r{name} {name}_source {name} 1k"]
-
-
-def trim_pwl(name, levels, changes, vddd):
-    """A trim input through 1 kohm, taking levels[k] at changes[k] with 100 ps edges."""
-    return macro.level_pwl(name, name, changes, levels, vddd)
 
 
 def settled_edge(rising, start, cycles=MEASURE_CYCLES, spread=SPREAD):
@@ -88,7 +83,7 @@ def main():
         *static_input("pd_branch", 0, vddd),
         f"vready ready_source 0 pwl(0 0 1n 0 1.1n {vddd})",
         "rready ready_source ready 1k",
-        *[text for bit, trim in enumerate(trims) for text in trim_pwl(trim, [int(setting == bit) for setting in settings], changes, vddd)],
+        *[text for bit, trim in enumerate(trims) for text in macro.level_pwl(trim, trim, changes, [int(setting == bit) for setting in settings], vddd)],
         "xload s1_load s1 vddd vss sg13g2_inv_2",
         "cwire_s1 s1 vss 30f",
         ".save v(s1)",

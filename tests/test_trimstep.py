@@ -33,8 +33,8 @@ def test_settled_edge_rejects_moving_or_missing_edges():
         bench.settled_edge([], 3e-9)
 
 
-def test_trim_pwl_changes_one_bit():
-    lines = bench.trim_pwl("trim1_2", [0, 0, 0, 1, 0], [0.0, 10e-9, 20e-9, 30e-9, 40e-9], 1.2)
+def test_trim_source_changes_one_bit():
+    lines = macro.level_pwl("trim1_2", "trim1_2", [0.0, 10e-9, 20e-9, 30e-9, 40e-9], [0, 0, 0, 1, 0], 1.2)
     assert lines[0] == "vtrim1_2 trim1_2_source 0 pwl(0 0 3e-08 0 3.01e-08 1.2 4e-08 1.2 4.01e-08 0)"
     assert lines[1] == "rtrim1_2 trim1_2_source trim1_2 1k"
 
