@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all ctrl test unit signoff
 
-all: ctrl
+all: ctrl layout
 	$(SIGNOFF) sim signoff/ronphase.toml top --corner typ_1p20V_27C
 
 include mk/ctrl.mk

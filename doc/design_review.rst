@@ -317,8 +317,8 @@ in ``signoff/pending``.
    * - R39
      - ``make`` on a fresh clone stops for want of ``build/layout/dline.gds``.
      - medium
-     - ``all`` builds the layout too. Not built.
-     - ``make`` on a fresh clone (not run)
+     - ``all`` builds the layout too.
+     - ``make -n`` on a fresh clone, which draws dline before the ``top`` run
    * - R40
      - A load on the mux A edge can close arm's latch on its own cycle's edge, and lands late at slow.
      - high

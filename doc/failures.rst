@@ -307,6 +307,12 @@ Small steps up lost pulses
    still loses its next edge (+34 gave a period of 10.70 ns at slow_1p08V_m40C, and +72 one of
    11.38 ns at slow_1p08V_85C).
 
+Skew bench one period early
+   Once arm held a second passed pulse after READY, S started a period later than the ``skew``
+   bench expected, and every sample of its CI run stopped with no S edge in the window of its first
+   code. The bench now expects its first edge at least two periods after the clock starts. Two
+   samples at typical then ran to the end (worst skews -36.27 and +13.03 ps).
+
 Logic
 -----
 
@@ -438,6 +444,11 @@ Open failures
 -------------
 
 These were found by the benches and are not mended yet. Each stands in ``signoff/pending``.
+
+Power-down operating point
+   In the CI run with arm's second output-enable flip-flop, ``pdown`` at fast_1p32V_m40C and 85 C
+   stopped on its operating point (timestep too small), so the power-down stretch row has no value.
+   The cause is not found yet.
 
 Static error at the slow corners
    With the lock points moved below the knee, both slow corners wake up (READY at 170 and 160 ns)

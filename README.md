@@ -50,7 +50,7 @@ from the kit's Liberty at that corner. No model exists yet. The verdicts were SI
 | loop_stability (LSB) | 1 | 0.13 | 0.02 | 0.03 | 1.45 | no |
 | pump_loop_margin (degrees, pump alone, least over vctl) | 45 | 11.1 | 11.6 | 1.4 | 10.5 | no |
 | trim_step (ps, each TRIM1 bit alone) | 4.5 to 5.5 | 5.12, 4.97, 4.93, 5.27 | | | | yes |
-| branch_skew (ps), mean ± 3σ | ±40 | no value in CI (two samples after the mend: -36.3 and +13.0 per-sample worst) | | | | no |
+| branch_skew (ps), mean ± 3σ | ±40 | no value in CI (two samples of `signoff sim` on 4daec8a, schematic branches: -36.3 and +13.0 per-sample worst) | | | | no |
 | jitter (ps rms, stretch, estimate from .noise) | 2 | 4.38 | 3.65 | 3.30 | 4.29 | no |
 | pd_current (µA, stretch, at 85 C) | 1 | | | | no value (the operating point failed) | no |
 
