@@ -90,9 +90,9 @@ rlq4_1 lq4_1 vss 1k
 rlq0_2 lq0_2 vss 1k
 rlq4_2 lq4_2 vss 1k
 
-* gmin stepping fails on the powered-down macro and took about 15 minutes before source stepping,
-* which converges alone in about 5
-.options gminsteps=0
+* the operating point: source stepping alone fails on the powered-down macro at fast_1p32V_m40C and
+* 85 C (the circuits with arm's second output-enable flip-flop), while ngspice's default dynamic gmin
+* stepping converges there in about 8 minutes, so the deck keeps ngspice's default order
 
 * four clock cycles after the start has settled
 .tran 50p 30n

@@ -422,6 +422,14 @@ ctrl's output delay without its output gate
    Liberty gives 308 ps for both at typical, 467 ps at slow and 211 ps at fast. The macro runs now
    take both delays from the Liberty at their corner.
 
+Power-down operating point
+   In the CI run with arm's second output-enable flip-flop, ``pdown`` at fast_1p32V_m40C and 85 C
+   stopped on its operating point: with ``gminsteps=0`` (see above) source stepping failed and the
+   transient operating point ended on 'timestep too small', every node NaN. The same deck with
+   ngspice's default order converged by dynamic gmin stepping and read 75.47 uA (VDDA 71.05 uA,
+   logic 3.23 uA) in 8.2 minutes of one core (ngspice on the run folder of `signoff sim`). The deck
+   now keeps the default order. Which node source stepping could not carry was not found.
+
 Wake-up phase against an early final phase
    The ``lock`` bench held 0x80 and 0x03, whose fine codes sit on or next to a tap and show little
    of a load's settling, and took the final phase from the last two S edges of a 230 ns run, about
@@ -444,11 +452,6 @@ Open failures
 -------------
 
 These were found by the benches and are not mended yet. Each stands in ``signoff/pending``.
-
-Power-down operating point
-   In the CI run with arm's second output-enable flip-flop, ``pdown`` at fast_1p32V_m40C and 85 C
-   stopped on its operating point (timestep too small), so the power-down stretch row has no value.
-   The cause is not found yet.
 
 Static error at the slow corners
    With the lock points moved below the knee, both slow corners wake up (READY at 170 and 160 ns)
@@ -484,9 +487,11 @@ Branch skew at equal codes
    After the branch path was sized for mismatch, 20 samples at typical gave worst skews of -29.3
    to +22.0 ps, so -60.3 to +44.4 ps at three sigma against +-40 ps. With the mirrored mux stacks
    and the balanced line the same 20 samples gave -30.0 to +41.8 ps, mean -3.4 ps and sigma
-   21.3 ps, so -67.4 to +60.6 ps at three sigma. Each segment's skew has a sigma of about 9 ps. The
-   tap buffer's input, halved for the line's speed, has about 11 mV of threshold spread, 5 to 6 ps
-   at the lock slope against its 2 ps share.
+   21.3 ps, so -67.4 to +60.6 ps at three sigma. With outdrv's trim load units at 0.27/0.54 um and
+   arm's second held pulse, the same 20 samples (`signoff sim` at typical, on 2203004) gave -36.5 to
+   +32.1 ps, mean -3.9 ps and sigma 24.4 ps, so -77.0 to +69.2 ps at three sigma. Each segment's
+   skew has a sigma of 6.4 to 15.5 ps. The tap buffer's input, halved for the line's speed, has
+   about 11 mV of threshold spread, 5 to 6 ps at the lock slope against its 2 ps share.
 
 Pump matching loop near oscillation
    The loop that sets the down sources' trim gate bn, through the replica's trimmed half unit and

@@ -50,9 +50,9 @@ from the kit's Liberty at that corner. No model exists yet. The verdicts were SI
 | loop_stability (LSB) | 1 | 0.13 | 0.02 | 0.03 | 1.45 | no |
 | pump_loop_margin (degrees, pump alone, least over vctl) | 45 | 11.1 | 11.6 | 1.4 | 10.5 | no |
 | trim_step (ps, each TRIM1 bit alone) | 4.5 to 5.5 | 5.12, 4.97, 4.93, 5.27 | | | | yes |
-| branch_skew (ps), mean ± 3σ | ±40 | no value in CI (two samples of `signoff sim` on 4daec8a, schematic branches: -36.3 and +13.0 per-sample worst) | | | | no |
+| branch_skew (ps), mean ± 3σ | ±40 | -77.0 / +69.2 (20 samples of `signoff sim` on 2203004; per-sample worst -36.5 to +32.1) | | | | no |
 | jitter (ps rms, stretch, estimate from .noise) | 2 | 4.38 | 3.65 | 3.30 | 4.29 | no |
-| pd_current (µA, stretch, at 85 C) | 1 | | | | no value (the operating point failed) | no |
+| pd_current (µA, stretch, at 85 C) | 1 | | | | 75.47 (`signoff sim`, still settling) | no |
 
 The line locks below the bias knee at every corner (vctl 0.49, 0.58, 0.63 and 0.45 V), and both
 slow corners wake up and settle, with a static error of 21 to 23 ps. The typical static error meets
@@ -62,10 +62,10 @@ vbn and vbp, leaves edges far off after large random steps and a DNL step of -7.
 balance, set on the earlier line at typical, leaves edges 4.1 to 6.4 LSB off. The small steps up of
 ``top`` lose no pulse at any corner. The pump's matching loop (``pumploop``, opened at the replica's
 trimmed gate) has too little phase margin at every corner, because bn and the replica node rep are
-both high-impedance. The ``pdown`` run failed on its operating point in this run. Its earlier figure
-of 75.4 µA (VDDA 71.1 µA) was not the static power-down current but VDDA's current still settling in
-the 10 to 30 ns window from a powered-up start, so the static power-down current has not been
-measured.
+both high-impedance. The ``pdown`` run failed on its operating point in this run; with ngspice's
+default operating-point order it reads 75.47 µA (VDDA 71.05 µA), which is not the static power-down
+current but VDDA's current still settling in the 10 to 30 ns window from a powered-up start, so the
+static power-down current has not been measured.
 
 `startup` of `dline.toml`, on the drawn line alone with its real tap loads, is met at every corner,
 with the line's start delay between 0.635 and 1.542 ns. dline measures 297.2 x 19.1 µm (5665 µm²),
