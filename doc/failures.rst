@@ -489,10 +489,10 @@ Branch skew at equal codes
    and the balanced line the same 20 samples gave -30.0 to +41.8 ps, mean -3.4 ps and sigma
    21.3 ps, so -67.4 to +60.6 ps at three sigma, and -73.4 to +66.6 ps in the CI run of 266468e
    (sigma 23.3 ps). With outdrv's trim load units at 0.27/0.54 um and arm's second held pulse,
-   the same 20 samples (`signoff sim` at typical, on 2203004) gave -36.5 to +32.1 ps, mean -3.9 ps
-   and sigma 24.4 ps, so -77.0 to +69.2 ps at three sigma. Each segment's skew has a sigma of 6.4
-   to 15.5 ps. The tap buffer's input, halved for the line's speed, has about 11 mV of threshold
-   spread, 5 to 6 ps at the lock slope against its 2 ps share.
+   the same 20 samples (`signoff sim` at typical on 2203004, and the CI run of 784577f) gave -36.5
+   to +32.1 ps, mean -3.9 ps and sigma 24.4 ps, so -77.0 to +69.2 ps at three sigma. Each
+   segment's skew has a sigma of 6.4 to 15.5 ps. The tap buffer's input, halved for the line's
+   speed, has about 11 mV of threshold spread, 5 to 6 ps at the lock slope against its 2 ps share.
 
 Pump matching loop near oscillation
    The loop that sets the down sources' trim gate bn, through the replica's trimmed half unit and

@@ -28,7 +28,7 @@ up with the change.
 ## Results
 
 Every figure below comes from the one `make test` that `.ci/run` made on a clean clone of commit
-337aee1, except ``skew``, whose bench failed in that run and was mended in the next commit. dline
+784577f; every row that this run shares with the CI run of 337aee1 gave the same figure. dline
 is drawn, and every macro bench simulates its extracted netlist (capacitance only); every other
 analog block is its transistor-level schematic, and ctrl runs through d_cosim with its output delays
 from the kit's Liberty at that corner. No model exists yet. The verdicts were SIGNOFF PASS for
@@ -50,9 +50,9 @@ from the kit's Liberty at that corner. No model exists yet. The verdicts were SI
 | loop_stability (LSB) | 1 | 0.13 | 0.02 | 0.03 | 1.45 | no |
 | pump_loop_margin (degrees, pump alone, least over vctl) | 45 | 11.1 | 11.6 | 1.4 | 10.5 | no |
 | trim_step (ps, each TRIM1 bit alone) | 4.5 to 5.5 | 5.12, 4.97, 4.93, 5.27 | | | | yes |
-| branch_skew (ps), mean ± 3σ | ±40 | -77.0 / +69.2 (20 samples of `signoff sim` on 2203004; per-sample worst -36.5 to +32.1) | | | | no |
+| branch_skew (ps), mean ± 3σ | ±40 | -77.0 / +69.2 (20 samples; per-sample worst -36.5 to +32.1, mean -3.9, σ 24.4) | | | | no |
 | jitter (ps rms, stretch, estimate from .noise) | 2 | 4.38 | 3.65 | 3.30 | 4.29 | no |
-| pd_current (µA, stretch, at 85 C) | 1 | | | | 75.47 (`signoff sim`, still settling) | no |
+| pd_current (µA, stretch, at 85 C) | 1 | | | | 75.47 (still settling) | no |
 
 The line locks below the bias knee at every corner (vctl 0.49, 0.58, 0.63 and 0.45 V), and both
 slow corners wake up and settle, with a static error of 21 to 23 ps. The typical static error meets
@@ -62,8 +62,7 @@ vbn and vbp, leaves edges far off after large random steps and a DNL step of -7.
 balance, set on the earlier line at typical, leaves edges 4.1 to 6.4 LSB off. The small steps up of
 ``top`` lose no pulse at any corner. The pump's matching loop (``pumploop``, opened at the replica's
 trimmed gate) has too little phase margin at every corner, because bn and the replica node rep are
-both high-impedance. The ``pdown`` run failed on its operating point in this run; with ngspice's
-default operating-point order it reads 75.47 µA (VDDA 71.05 µA), which is not the static power-down
+both high-impedance. ``pdown`` reads 75.47 µA (VDDA 71.05 µA), which is not the static power-down
 current but VDDA's current still settling in the 10 to 30 ns window from a powered-up start, so the
 static power-down current has not been measured.
 
@@ -100,23 +99,23 @@ four: start delay 0.92 to 0.98 ns, loop gain 0.26 to 0.40 (0.34 to 0.52 while ac
 2.91 %. ``top`` counted no fault at fast_1p08V_85C and at typical with slow passives, 2 at typical
 with fast passives (edges 4.0 and 4.1 LSB off) and 6 at slow_1p32V_m40C (4.2 to 4.6 LSB off).
 
-Bench times in the CI run of 337aee1, as core-minutes of their run folders, with eight runs at once
+Bench times in the CI run of 784577f, as core-minutes of their run folders, with eight runs at once
 on an eight-core machine:
 
 | bench | core-minutes |
 |---|---|
-| skew | 152 (20 samples, each stopped by the bench's failure after its line search and branch run) |
-| lock | 124 (four corners, each stopped 60 ns after READY) |
-| top | 122 (four corners of 44 cycles, with ctrl's transistor replay at typical) |
-| dnl | 55 (four corners) |
+| skew | 157 (20 samples) |
+| lock | 120 (four corners, each stopped 60 ns after READY) |
+| top | 100 (four corners of 44 cycles, with ctrl's transistor replay at typical) |
+| dnl | 50 (four corners) |
 | jitter | 11 (four corners) |
 | line of `dline.toml` | 11 (four corners, with dline's other checks) |
-| pdown | 7 |
+| pdown | 8 |
 | trimstep | 6 (typical) |
 | pumploop | 0.3 (four corners) |
 
-`.ci/run` printed 487.9 simulation core-minutes against the 240 that the project allows, and a
-wall time of 89 minutes.
+`.ci/run` printed 463.7 simulation core-minutes against the 240 that the project allows, and a
+wall time of 82 minutes (4891 s).
 
 ## Commands
 
