@@ -318,7 +318,8 @@ in ``signoff/pending``.
      - ``make`` on a fresh clone stops for want of ``build/layout/dline.gds``.
      - medium
      - ``all`` builds the layout too.
-     - ``make -n`` on a fresh clone, which draws dline before the ``top`` run
+     - ``make`` on a fresh clone of 64b9a49: dline drawn, ``top`` at typical ran (0 faults), exit 2
+       on the missed power row
    * - R40
      - A load on the mux A edge can close arm's latch on its own cycle's edge, and lands late at slow.
      - high

@@ -397,6 +397,7 @@ Bench settings tried for run time
    operating point went through dynamic and true gmin stepping, both failing, before source
    stepping found it; with ``gminsteps=0`` source stepping alone gives the same operating point
    (every node within 0.1 uV) in 5.3 minutes instead of 14.8, and the bench the same 5.214 uA.
+   That setting was later dropped (Power-down operating point, below).
 
 Line sweep stopped on its vctl source
    At slow_1p08V_85C the whole-curve sweep of ``dnl``, at a 20 ps step, stopped on 'timestep too

@@ -121,7 +121,7 @@ wall time of 82 minutes (4891 s).
 
 | command | what it does |
 |---|---|
-| `make` | synthesises ctrl, compiles its simulation models and runs the `top` bench at the typical corner, printing its figures |
+| `make` | synthesises ctrl, compiles its simulation models, draws dline and runs the `top` bench at the typical corner, printing its figures; it ends with an error while a row that `top` gives is missed (power, 1.987 mW), as `signoff sim` does |
 | `make layout` | draws dline in Magic from the cells' SPICE (`layout/dline.tcl`) into `build/layout/dline.gds` |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/` (`ronphase.toml`, and `dline.toml` for the drawn line), then prints `signoff/pending` |
 | `signoff run signoff/crossed/ronphase_ctrl_load.toml` | outside CI: ctrl on kit-cell transistors with the load swept across P4's edge (R23) |
